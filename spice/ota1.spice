@@ -1,0 +1,58 @@
+* First integrator OTA
+.subckt ota1 inp inn outp outn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b vdd vss
+
+* input pair and tail
+* 200 uA: 20 fingers of the 10 uA vbp unit (W=7 L=0.5)
+xmtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=270 L=0.5 nf=20 ad=39.15 as=43.06 pd=275.8 ps=303.4
+* gm/ID 10 at L 0.75: 100 uA each, gm 1 mS, gm/gds 37; bulk on the tail for headroom at ss_cold
+xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt W=102 L=0.75 nf=1 ad=29.58 as=29.58 pd=204.6 ps=204.6
+xmin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt W=102 L=0.75 nf=1 ad=29.58 as=29.58 pd=204.6 ps=204.6
+
+* folding sinks, part on vbn and part on the common-mode control
+* 140 uA a side in fingers of the 10 uA vbn unit (W=3.5 L=1, gm/ID 12, vdsat 0.14 V)
+xmsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=36.75 L=1 nf=7 ad=6.09 as=6.09 pd=44.32 ps=44.32
+xmsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=36.75 L=1 nf=7 ad=6.09 as=6.09 pd=44.32 ps=44.32
+xmcmp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 W=36.75 L=1 nf=7 ad=6.09 as=6.09 pd=44.32 ps=44.32
+xmcmn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 W=36.75 L=1 nf=7 ad=6.09 as=6.09 pd=44.32 ps=44.32
+
+* cascodes
+* gm/ID 16 at L 0.5: 40 uA, vdsat 0.1 V for the 0.44 V output
+xmcasnp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=29.2 L=0.5 nf=1 ad=8.468 as=8.468 pd=58.98 ps=58.98
+xmcasnn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 W=29.2 L=0.5 nf=1 ad=8.468 as=8.468 pd=58.98 ps=58.98
+* lvt keeps vbpc well above ground at ss_cold; gm/ID 12 at L 0.5, 40 uA
+xmcaspp outp vbpc srcp vdd sky130_fd_pr__pfet_01v8_lvt W=76 L=0.5 nf=1 ad=22.04 as=22.04 pd=152.6 ps=152.6
+xmcaspn outn vbpc srcn vdd sky130_fd_pr__pfet_01v8_lvt W=76 L=0.5 nf=1 ad=22.04 as=22.04 pd=152.6 ps=152.6
+* 40 uA: 4 fingers of the vbp unit, gm/ID 12, vdsat 0.14 V
+xmsrcp srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=54 L=0.5 nf=4 ad=7.83 as=11.74 pd=55.16 ps=82.74
+xmsrcn srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=54 L=0.5 nf=4 ad=7.83 as=11.74 pd=55.16 ps=82.74
+
+* common-mode feedback capacitors
+* Cc 150 fF a side against the gate capacitance of the control sinks
+xccp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+xccn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+* Cs 75 fF: a third of the common-mode error removed each cycle
+xcsp sharep refp sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
+xcsn sharen refn sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
+
+* refresh Cs from vcm and vbn in phase 2
+* minimum lvt gates, ample for Cs in a 45 ns phase
+xmr0n sharep p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr0p sharep p2b vcm vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr1n refp p2 vbn vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr1p refp p2b vbn vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr2n sharen p2 vcm vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr2p sharen p2b vcm vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr3n refn p2 vbn vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmr3p refn p2b vbn vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* share Cs with Cc in phase 1
+xms0n sharep p1 outp vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms0p sharep p1b outp vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms1n refp p1 cmfb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms1p refp p1b cmfb vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms2n sharen p1 outn vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms2p sharen p1b outn vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms3n refn p1 cmfb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms3p refn p1b cmfb vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends ota1
