@@ -1,6 +1,8 @@
 Modulator, 200 cycles from power-up with the logic in the loop
 .param vin_diff = {input_fs*0.6}
 .csparam vdd_volts = {vdd}
+* Hold the time step under 0.5 ns: longer steps jump over the comparator's latch regeneration and decide wrongly.
+.option trtol=1
 .include spice/int2.spice
 .include spice/int3.spice
 .include spice/int4.spice
@@ -52,7 +54,7 @@ alogic [dclk drst_n dy1 dy2 kfen kf5 kf4 kf3 kf2 kf1 kf0]
 
 .control
 save i(vsupply) v(y1) v(y2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.o4p) v(xdut.o4n)
-tran 1n 20.2u 0 1n
+tran 0.5n 20.2u 0 0.5n
 meas tran supply_current avg i(vsupply) from=10u to=20u
 let power_mw = -supply_current * vdd_volts * 1000
 print power_mw

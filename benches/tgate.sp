@@ -6,23 +6,30 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vlevel level 0 0.8
 
-* tgates as sized in the integrators, each with its charged capacitance
+* tgates at their sizes in the integrators
+* INT1 input and DAC switches, 4/8 um into Cs = 1 pF
 vin1 a_in1 level {vtest}
 xin1 a_in1 level vdd vss vdd vss tgate wn=4 wp=8
 vdac1 a_dac1 level {vtest}
 xdac1 a_dac1 level vdd vss vdd vss tgate wn=4 wp=8
+* INT2 input switch, 2/4 um into 0.5 pF
 vin2 a_in2 level {vtest}
 xin2 a_in2 level vdd vss vdd vss tgate wn=2 wp=4
+* INT3 input switch, 2/4 um into 0.4 pF
 vin3 a_in3 level {vtest}
 xin3 a_in3 level vdd vss vdd vss tgate wn=2 wp=4
+* 1/2 um switches, at most 0.25 pF (INT2 DAC, the INT3 and INT4 DACs, INT4 input)
 vdac2 a_dac2 level {vtest}
 xdac2 a_dac2 level vdd vss vdd vss tgate wn=1 wp=2
 
-* top-plate NMOS switches
+* top-plate NMOS switches near vicm
+* INT1, 4 um into 1 pF
 vtop1 a_top1 level {vtest}
 xtop1 a_top1 vdd level vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* INT2 and INT3, 2 um into at most 0.75 pF
 vtop2 a_top2 level {vtest}
 xtop2 a_top2 vdd level vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* INT4, 1 um into 0.3 pF
 vtop4 a_top4 level {vtest}
 xtop4 a_top4 vdd level vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

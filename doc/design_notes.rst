@@ -22,3 +22,31 @@ d_cosim starts its inputs at 0, so the logic never sees a falling edge of rst_n 
 Icarus and signed concatenations
 --------------------------------
 Icarus 13 reports a concatenation that holds a signed vector as unknown under $isunknown. The logic testbench reduces its outputs with XOR and tests that for unknown bits instead.
+
+Numerical charge error in step benches
+--------------------------------------
+At the default reltol, the step bench of integrators 2 to 4 gained or lost up to 4 % of a step, depending on the time step. With reltol = 1e-4, time steps from 0.05 to 1 ns agree within 0.005 %, so that deck sets reltol = 1e-4.
+
+Common-mode start-up of integrators 2 to 4
+------------------------------------------
+The CMFB control nodes and the virtual grounds of integrators 2 to 4 have no DC path, so the operating point of a block bench left the OTA outputs at the supply and the virtual grounds near 0.08 V. The switched-capacitor common-mode loop then took about 10 cycles to recover, and charge sharing pulled vicm, whose source resistance is hundreds of kilohms, down to 0.28 V at ss_hot. The step bench starts those nodes from .ic values. The modulator bench starts from a supply ramp without .ic, and its start-up row covers the case there.
+
+Comparator repeated its last decision
+-------------------------------------
+The SR latch loaded the two StrongARM nodes unequally depending on its state, and that imbalance beat a 1.8 mV preamplifier output. Identical inverters now buffer both latch nodes ahead of a NOR SR latch.
+
+Preamplifier tail without headroom at ss_cold
+---------------------------------------------
+At 0.8 V input common mode the preamplifier tail gets only about 0.2 V at ss_cold, and a tail at the vbn current density (gm/ID 10) needs 0.27 V. A local weak-inversion mirror fed from vbp now sets the tail at gm/ID 20, which leaves 0.149 V of margin. The comparator's vbn port is therefore unused.
+
+Clock generator non-overlap
+---------------------------
+Feeding p1d and p2d straight back into the NOR pair gave 0.53 ns of non-overlap at ff_cold. Two inverters with L = 1.6 um now sit in each feedback path. The wire-load rule slowed that chain by about 25 %, so the lengths were set again after it was applied.
+
+First integrator's final value
+------------------------------
+Reading int1_step's final value at the 50 % crossing of p2 included 0.2 mV of top-plate charge injection, 0.08 % of the step. The bench now reads it as p2 starts to fall.
+
+Simulator stepping over the comparator decision
+-----------------------------------------------
+With a 1 ns maximum time step, ngspice stepped across the latch's regeneration in one step and left it in the wrong state. In scratch runs 9 of 35 decisions were wrong at tt, and at ff_cold a 0.25 ns step still gave -1 for a +0.29 V input, so both loops overloaded. The modulator bench now sets trtol = 1 and a 0.5 ns maximum step. Scratch runs at that setting made no wrong decision, and the bench's bit check counts any that remain.

@@ -76,4 +76,4 @@ The plan was reviewed before any circuit was drawn, by reading, hand calculation
      - Only INT1 has a settling bench. INT2 transferring 10 % too little charge at ss_hot leaves 0.1 (1 - z^-1)^2 E1 in the output and takes the total to about 69.6 dB, unseen by the conversion row.
      - Major
      - Full-scale step benches for INT2 to INT4 with their real switches and loads at every corner, whose linear and slewing errors feed the model.
-     - Not built yet, listed as pending.
+     - int_steps runs INT2 to INT4 in a chain with their real switches, clocks, comparators and loads at every corner, and prints each one's transfer error and its settling at 40 ns. Project goals hold the transfer errors at 1 % (INT2 at 0.5 %) and the settling at 0.5 %. Feeding these errors into the model waits for the model.

@@ -7,15 +7,16 @@ xinp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 
 xinn clkb clk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * non-overlap delays, f1 and f2 follow p1d and p2d
-* Set the gap after each bottom-plate phase with long-channel inverters, 2 ns at ff_cold
-xf1ap f1a p1d vdd vdd sky130_fd_pr__pfet_01v8 l=1.8 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xf1an f1a p1d vss vss sky130_fd_pr__nfet_01v8 l=1.8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xf1bp f1 f1a vdd vdd sky130_fd_pr__pfet_01v8 l=1.8 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xf1bn f1 f1a vss vss sky130_fd_pr__nfet_01v8 l=1.8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xf2ap f2a p2d vdd vdd sky130_fd_pr__pfet_01v8 l=1.8 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xf2an f2a p2d vss vss sky130_fd_pr__nfet_01v8 l=1.8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xf2bp f2 f2a vdd vdd sky130_fd_pr__pfet_01v8 l=1.8 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xf2bn f2 f2a vss vss sky130_fd_pr__nfet_01v8 l=1.8 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* Set the gap after each bottom-plate phase with long-channel inverters, at
+* least 2 ns of non-overlap at ff_cold and 9 ns of gap plus delays at ss_hot
+xf1ap f1a p1d vdd vdd sky130_fd_pr__pfet_01v8 l=1.6 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xf1an f1a p1d vss vss sky130_fd_pr__nfet_01v8 l=1.6 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xf1bp f1 f1a vdd vdd sky130_fd_pr__pfet_01v8 l=1.6 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xf1bn f1 f1a vss vss sky130_fd_pr__nfet_01v8 l=1.6 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xf2ap f2a p2d vdd vdd sky130_fd_pr__pfet_01v8 l=1.6 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xf2an f2a p2d vss vss sky130_fd_pr__nfet_01v8 l=1.6 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xf2bp f2 f2a vdd vdd sky130_fd_pr__pfet_01v8 l=1.6 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xf2bn f2 f2a vss vss sky130_fd_pr__nfet_01v8 l=1.6 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * phase 1 set gate, n1 = nor(clk, f2)
 * series PMOS 3x the NMOS to match a single NMOS pull-down
@@ -43,11 +44,11 @@ xq1p p1b p1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 p
 xq1n p1b p1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * phase 1 falling-edge delay
-* long, narrow devices set the bottom-plate delay, about 0.4 ns at tt
-xd1ap d1a n1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.6 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xd1an d1a n1 vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xd1bp d1 d1a vdd vdd sky130_fd_pr__pfet_01v8 l=0.6 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xd1bn d1 d1a vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* long, narrow devices set the bottom-plate delay, about 0.5 ns at tt
+xd1ap d1a n1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xd1an d1a n1 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xd1bp d1 d1a vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xd1bn d1 d1a vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * phase 1 bottom-plate gate, e1 = nor(n1, d1)
 * same NOR sizes as the set gates
@@ -74,11 +75,11 @@ xq2p p2b p2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 p
 xq2n p2b p2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * phase 2 falling-edge delay
-* long, narrow devices set the bottom-plate delay, about 0.4 ns at tt
-xd2ap d2a n2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.6 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xd2an d2a n2 vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xd2bp d2 d2a vdd vdd sky130_fd_pr__pfet_01v8 l=0.6 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-xd2bn d2 d2a vss vss sky130_fd_pr__nfet_01v8 l=0.6 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* long, narrow devices set the bottom-plate delay, about 0.5 ns at tt
+xd2ap d2a n2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xd2an d2a n2 vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xd2bp d2 d2a vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+xd2bn d2 d2a vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * phase 2 bottom-plate gate, e2 = nor(n2, d2)
 * same NOR sizes as the set gates
