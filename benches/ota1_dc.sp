@@ -96,7 +96,10 @@ let gain_segments[5] = (outm2 - outm1)/(inm2 - inm1)
 let gain_segments[6] = (outm3 - outm2)/(inm3 - inm2)
 let gain_segments[7] = (outm4 - outm3)/(inm4 - inm3)
 let gain_db = db(gain_segments)
-let gain_min_db = vecmin(gain_db)
+* an unmeasured level leaves the least unprinted, never a default element
+let guard_high = 0*out0*in0*outp1*inp1*outp2*inp2*outp3*inp3*outp4*inp4
+let guard_all = guard_high + 0*outm1*inm1*outm2*inm2*outm3*inm3*outm4*inm4
+let gain_min_db = vecmin(gain_db) + guard_all
 let swing_low_v = outm4
 let swing_high_v = outp4
 print gain_min_db swing_low_v swing_high_v
@@ -130,7 +133,7 @@ let margins[4] = mcmn
 let margins[5] = msrcp
 let margins[6] = msrcn
 let tail_headroom_v = mtail
-let headroom_min_v = vecmin(margins)
+let headroom_min_v = vecmin(margins) + 0*mtail*msinkp*msinkn*mcmp*mcmn*msrcp*msrcn
 print tail_headroom_v headroom_min_v
 
 * idle supply power of the OTA alone

@@ -1,8 +1,10 @@
 * OTA1 loop gain with its switched-capacitor network
 
+* Shunt every node with 1 Tohm so that the many copies reach an operating point.
+.option rshunt=1e12
+
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias vdd ibias 10u
 vcm vcm 0 0.8
 vrefp vrefp 0 1.1
 vrefn vrefn 0 0.5
@@ -145,6 +147,9 @@ lcmn_holdi yn_holdi vicm_holdi 1e6
 bcmfb_holdi cmset_holdi 0 v=v(vbn_holdi)+(v(outp_holdi)+v(outn_holdi))/2-v(vcm)
 lcmfb_holdi cmset_holdi xo_holdi.cmfb 1e6
 
+* start every output at vcm
+.nodeset v(outp_intv)=0.8 v(outp_inti)=0.8 v(outp_holdv)=0.8 v(outp_holdi)=0.8 v(outn_intv)=0.8 v(outn_inti)=0.8 v(outn_holdv)=0.8 v(outn_holdi)=0.8
+
 .control
 save v(xp_intv) v(yp_intv) i(vzp_inti) v(xp_holdv) v(yp_holdv) i(vzp_holdi)
 ac dec 40 1e3 3e9
@@ -157,7 +162,8 @@ let tdb_int = db(t_int)
 let tph_int = 180/pi*cph(t_int)
 meas ac ugf_int when tdb_int=0 fall=1
 meas ac phase_int find tph_int when tdb_int=0 fall=1
-let pm_deg = 180 + phase_int
+* take the phase lag at the crossing between 0 and 360 degrees
+let pm_deg = 180 + phase_int - 360*ceil(phase_int/360)
 let ugf_mhz = ugf_int/1e6
 meas ac dc_gain_int find tdb_int at=1e4
 print pm_deg ugf_mhz
@@ -170,7 +176,8 @@ let tdb_hold = db(t_hold)
 let tph_hold = 180/pi*cph(t_hold)
 meas ac ugf_hold when tdb_hold=0 fall=1
 meas ac phase_hold find tph_hold when tdb_hold=0 fall=1
-let pm_hold_deg = 180 + phase_hold
+* take the phase lag at the crossing between 0 and 360 degrees
+let pm_hold_deg = 180 + phase_hold - 360*ceil(phase_hold/360)
 let ugf_hold_mhz = ugf_hold/1e6
 meas ac dc_gain_hold find tdb_hold at=1e4
 print pm_hold_deg ugf_hold_mhz

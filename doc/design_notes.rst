@@ -50,3 +50,23 @@ Reading int1_step's final value at the 50 % crossing of p2 included 0.2 mV of to
 Simulator stepping over the comparator decision
 -----------------------------------------------
 With a 1 ns maximum time step, ngspice stepped across the latch's regeneration in one step and left it in the wrong state. In scratch runs 9 of 35 decisions were wrong at tt, and at ff_cold a 0.25 ns step still gave -1 for a +0.29 V input, so both loops overloaded. The modulator bench now sets trtol = 1 and a 0.5 ns maximum step. Scratch runs at that setting made no wrong decision, and the bench's bit check counts any that remain.
+
+Narrow-width mirror error
+-------------------------
+Single-finger mirrors from the W = 2.25 um and W = 7 um bias devices were off by +12 % and -8 % through narrow-width effects, which left the OTA output common mode 33 mV low. The OTA mirror devices are now fingers of exactly the bias device's width.
+
+OTA1 gain at the ends of the swing
+----------------------------------
+A diode-made vbnc rose at ss_hot and squeezed the NMOS cascode at the 0.44 V output, so the gain fell to 31 dB. The cascode gate voltages now come from replica cascodes over triode devices, the sinks and loads sit at gm/ID 14 and the cascodes at gm/ID 13 to 18. OTA1's least gain is now 50.55 dB at ss_hot, the thinnest margin of the locked rows.
+
+Common-mode offset from channel-length modulation
+-------------------------------------------------
+The PMOS loads delivered 16 % too little current because the bias diode sat at another VSD than the loads. The bias diodes are now cascoded, so bias and OTA devices see the same VDS.
+
+Loop benches without an operating point
+---------------------------------------
+The switched-capacitor CMFB node and the virtual grounds float when the switches are frozen for an AC analysis, and the operating point failed at ss_cold and ff_cold. The loop decks now tie those nodes to their levels through 1 MH inductors, hold the CMFB node at its refreshed level, set rshunt = 1e12 and put a nodeset of 0.8 V on every output. These elements are part of the measurement only, and the transient benches use the cells as they are.
+
+Common-mode loop phase wrapped by 360 degrees
+---------------------------------------------
+ngspice's continuous phase started 360 degrees off for the common-mode loops, so margins read about 447 degrees. The loop benches wrap the phase lag at the crossing into 0 to 360 degrees.
