@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn, by reading, hand calculation
      - If phase 1 were made from clk high, the bits would change just after the rising edge that also captures them, and the capture would race the comparators.
      - Major
      - Phase 2 is made from clk high. The comparators decide when phase 2 ends, so the bits change after the falling edge and the logic captures them on the rising edge. The flow constrains y1 and y2 with the comparator's simulated least and greatest delays.
-     - The clkgen and modulator benches. The flow script is not built yet, so its input constraint stands on the pending list.
+     - The modulator bench prints capture_margin_ns, the least time between a change of y1 or y2 and the nearest rising clock edge, held at 20 ns or more by a project goal at every corner. The flow script is not built yet, so its input constraint stands on the pending list.
    * - C4
      - Only INT1 has a settling bench. INT2 transferring 10 % too little charge at ss_hot leaves 0.1 (1 - z^-1)^2 E1 in the output and takes the total to about 69.6 dB, unseen by the conversion row.
      - Major

@@ -132,6 +132,8 @@ def test_figures_from_files(tmp_path):
     assert values["step_err_max_pct"] < 1e-6
     assert values["bit_errors"] == 0
     assert 0.7 < values["y1_density"] < 0.8
+    # bits change a quarter period after each cycle's end, 25 ns before the next rising edge
+    assert values["capture_margin_ns"] == pytest.approx(25.0, abs=0.6)
 
 
 def test_figures_startup_from_late_common_mode(tmp_path):
@@ -173,3 +175,32 @@ def test_main_without_settings_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_INPUT_FS", raising=False)
     assert post.main() == 1
+
+
+def test_crossings_both_ways():
+    time = np.arange(0, 10e-9, 1e-9)
+    values = np.array([0, 0, 1.8, 1.8, 1.8, 0, 0, 0, 1.8, 1.8])
+    found = post.crossings(time, values, 0.9)
+    assert np.allclose(found, [1.5e-9, 4.5e-9, 7.5e-9])
+
+
+def test_capture_margin_picks_the_latest_transition():
+    # edges at 50 ns + n 100 ns; a bit that changes 2 ns after the falling edge leaves 48 ns
+    early = 100e-9 + 2e-9
+    late = 300e-9 + 30e-9
+    assert post.capture_margin_ns([early, late]) == pytest.approx(20.0)
+    assert post.capture_margin_ns([late, early]) == pytest.approx(20.0)
+    assert post.capture_margin_ns([early]) == pytest.approx(48.0)
+
+
+def test_capture_margin_on_either_side_of_the_edge():
+    # 1 ns after the rising edge races the capture as much as 1 ns before it
+    assert post.capture_margin_ns([151e-9]) == pytest.approx(1.0)
+    assert post.capture_margin_ns([149e-9]) == pytest.approx(1.0)
+    # halfway between edges is the best place
+    assert post.capture_margin_ns([100e-9]) == pytest.approx(50.0)
+
+
+def test_capture_margin_without_transitions_fails():
+    with pytest.raises(post.BenchError):
+        post.capture_margin_ns([])

@@ -17,6 +17,7 @@ CM_BAND = 0.05
 DFAST_FULL_SCALE = 10**6 * 32**3
 CHECK_FIRST, CHECK_LAST = 100, 200
 BIT_DEADBAND = 0.01
+FIRST_RISING_EDGE = 50e-9
 
 # integrator gains: input, y1 DAC, y2 DAC
 GAINS = {
@@ -125,6 +126,23 @@ def bit_errors(states, bits, deadband=BIT_DEADBAND):
     return count
 
 
+def crossings(time, values, level):
+    """Times at which a waveform crosses a level, either way, by linear interpolation."""
+    above = values > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def capture_margin_ns(transition_times, first_edge=FIRST_RISING_EDGE, period=PERIOD):
+    """Least time between a bit transition and the nearest rising clock edge, before or after it."""
+    times = np.asarray(transition_times, dtype=float)
+    if times.size == 0:
+        raise BenchError("no bit transition in the checked cycles")
+    phase = np.mod(times - first_edge, period)
+    return float(np.min(np.minimum(phase, period - phase)) * 1e9)
+
+
 def figures(run_dir, input_fs, vdd):
     words = read_trace(os.path.join(run_dir, "logic_trace.txt"))
     result = {"err_pct_fs": conversion_error_pct(dfast_at(words, CHECK_LAST), input_fs)}
@@ -152,6 +170,14 @@ def figures(run_dir, input_fs, vdd):
         result[f"step_err_{name}_pct"] = float(np.max(np.abs(values)))
     result["step_err_max_pct"] = max(result[f"step_err_{name}_pct"] for name in GAINS)
     result["bit_errors"] = bit_errors(states, bits)
+
+    # bits must change well away from the rising edge that captures them
+    start, stop = (CHECK_FIRST - 1) * PERIOD, CHECK_LAST * PERIOD
+    transitions = []
+    for name in ("y1", "y2"):
+        times = crossings(time, analog[name], vdd / 2)
+        transitions.extend(times[(times >= start) & (times <= stop)])
+    result["capture_margin_ns"] = capture_margin_ns(transitions)
     result["y1_density"] = float(np.mean(bits["y1"] > 0))
     return result
 
