@@ -70,3 +70,7 @@ The switched-capacitor CMFB node and the virtual grounds float when the switches
 Common-mode loop phase wrapped by 360 degrees
 ---------------------------------------------
 ngspice's continuous phase started 360 degrees off for the common-mode loops, so margins read about 447 degrees. The loop benches wrap the phase lag at the crossing into 0 to 360 degrees.
+
+Modulator run time
+------------------
+The 200-cycle modulator run, with a 0.5 ns maximum step and the logic through d_cosim, took 387 s and 398 s at tt (two input polarities), 347 s at ss_hot, 404 s at ss_cold and 440 s at ff_cold, each on one thread with five runs sharing eight cores, in the sign-off run of 22 December 2026. Every corner stays inside the 10 minutes that the plan allows a run.

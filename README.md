@@ -16,9 +16,38 @@ scree-cascade is a fourth-order 2-2 cascade switched-capacitor sigma-delta modul
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/modulator.toml` on 22 December 2026, on the circuits of this commit, simulated from the schematic (hand-written SPICE with junction areas and estimated wire loads, ngspice 45, the kit's combined models). The value is the worst over the corners the row names, and the corner column gives where it fell.
 
-Every figure above comes from the schematic: hand-written SPICE with junction areas and estimated wire loads, simulated in ngspice 45 with the kit's combined models. Nothing is drawn or extracted yet, and the real-number model is not built yet. Rows that are not met, and every part not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+| Figure | Limit | Value | Worst corner | Source |
+|---|---|---|---|---|
+| Cycle-200 sinc3 word against a DC input of -0.5 and +0.5 FS | at most 1 % FS at tt | 0.031 % FS | tt, +0.5 FS | schematic |
+| Cycle-200 sinc3 word against a +0.5 FS DC input | at most 1 % FS | 0.031 % FS (0.006 to 0.031) | tt | schematic |
+| Start-up, cycles until every OTA output common mode stays within 50 mV | at most 64 | 24 | ss_cold | schematic |
+| Power of modulator, clock generator and bias, cycles 100 to 200 | at most 2.6 mW at tt | 1.126 mW | tt | schematic |
+| OTA1 DC gain over +-0.72 V differential | at least 50 dB | 50.55 dB | ss_hot | schematic (the row is set on the extracted layout, which is not drawn yet) |
+| OTA1 phase margin, integration-phase load | at least 55 deg | 86.1 deg | ff_cold | schematic (as above) |
+| First integrator settling, 40 ns after a full-scale step | at most 0.1 % | 0.026 % | ff_cold | schematic (as above) |
+| Least loop phase margin of OTAs 2 to 4 | at least 55 deg | 90.2 deg | ff_cold | schematic |
+| Least common-mode loop phase margin of OTAs 1 to 4 | at least 45 deg | 84.8 deg | ff_cold | schematic |
+| Calibrated SNDR, SNDR at 36 dB first-OTA gain, mismatch yield, calibration time and loss, model agreement | see `signoff/modulator.limits.toml` | not measured | | the model and the k search are not built yet |
+
+The same run holds the plan's design rules and the review cases as rows of the project's own:
+
+| Figure | Limit | Value | Worst corner |
+|---|---|---|---|
+| Integrator step against its difference equation, cycles 100 to 200 | at most 2 % of Vr | 0.36 % | ss_hot |
+| Decisions against the sign of their integrator | 0 | 0 | every corner |
+| Bit change to nearest capturing clock edge | at least 20 ns | 41.3 ns | ss_cold |
+| Charge-transfer error of integrators 2 to 4 | at most 1 % | 0.74 % | ff_cold |
+| Settling of integrators 2 to 4, 40 ns into the window | at most 0.5 % | 0.36 % | ss_hot |
+| Non-overlap of phases 1 and 2 | at least 2 ns | 2.31 ns | ff_cold |
+| Charge-transfer window | at least 40 ns | 44.8 ns | ss_hot |
+| Worst switch RC as a share of the phase | at most 1/7 | 0.091 | ss_cold |
+| Comparator decision on 1 mV | at most 5 ns | 2.50 ns | ss_cold |
+
+The 200-cycle modulator run took 347 to 440 s of one thread per corner in that run.
+
+Nothing is drawn or extracted yet, and the real-number model is not built yet. Rows that are not met, and every part not built yet, are listed with their reasons in `signoff/pending`, which CI prints. Noise is not simulated yet; when it is, it will be an estimate from .noise, because ngspice has no periodic noise analysis.
 
 ## Using it
 
