@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the SKY130 core devices
-
-Sweeps each device in ngspice at the typical corner and writes one CSV table
-per device under gmid/.  With --lookup it reads those tables back and prints
-the operating point of a device at a chosen length and gm/ID.
-"""
+"""gm/ID tables of the SKY130 core devices"""
 import argparse
 import os
 import subprocess

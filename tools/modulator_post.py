@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Modulator bench figures
-
-Reads the logic trace and the sampled analog waveforms that the modulator
-deck leaves in its run folder and prints the bench figures.
-"""
+"""Modulator bench figures"""
 import math
 import os
 import sys

@@ -1,15 +1,10 @@
 #!/usr/bin/env python3
-"""Estimated wire loads of hand-written cells
-
-Rule: every net of a subcircuit other than the supplies gets a capacitor to
-vss of 1 fF plus 0.5 fF for each device terminal on the net.  The capacitors
-stand in a generated block at the end of each subcircuit, which this script
-rewrites in place; --check reports a block that is missing or out of date.
-"""
+"""Estimated wire loads of hand-written cells"""
 import argparse
 import re
 import sys
 
+# Every net but the supplies gets 1 fF to vss plus 0.5 fF for each device terminal on it.
 BASE_FF = 1.0
 PER_TERMINAL_FF = 0.5
 SUPPLIES = {"vdd", "vss", "0", "gnd"}
