@@ -26,22 +26,22 @@ The plan was reviewed before any circuit was drawn, by reading, hand calculation
      - A standard PMOS pair at ss, -40 C with a 0.45 V input common mode has -0.05 to +0.07 V of tail headroom.
      - Blocker
      - pfet_01v8_lvt input pairs with L of 0.35 um or more. Every current source keeps abs(VDS) at least abs(VDSAT) + 0.1 V at ss_cold.
-     - ota1_dc prints the least headroom from a transient at every corner. int1_step runs at ss_cold.
+     - ota1_dc prints the least headroom from a transient at every corner, held at 0.1 V by the project row ota1_headroom. int1_step runs at ss_cold.
    * - R4
      - With all four OTAs at 36 dB, calibrated quantisation plus leakage falls to 75.6 to 76.8 dB and the total below 72 dB.
      - Major
      - OTA2 and OTA3 hold at least 45 dB over their own swing at every corner.
-     - ota_loops prints the OTA2 and OTA3 gains at every corner. The model that takes them is not built yet.
+     - ota_loops prints the OTA2 and OTA3 gains at every corner, held at 45 dB by the project rows ota2_gain and ota3_gain. The model that takes them is not built yet.
    * - R5
      - Standard-Vt transmission gates at ss, -40 C conduct only below threshold between 0.85 and 1.0 V.
      - Major
      - lvt devices in every gate that passes 0.6 to 1.2 V, sized so that worst on-resistance times capacitance is at most 1/7 of the phase at ss_cold.
-     - The tgate bench sweeps the passed level from 0.4 to 1.2 V at every corner.
+     - The tgate bench sweeps the passed level from 0.4 to 1.2 V at every corner, and the project row switch_rc holds the ratio at 1/7.
    * - R6
      - In phase 1 the loops cross over 1.37 (INT1) and 2.6 (INT3) times higher than in phase 2, so 55 degrees becomes 46 and 29 degrees.
      - Minor
      - Compensation is sized for the larger loop gain, and the hold-phase margin is held at 45 degrees.
-     - ota1_loop and ota_loops print the hold-phase margins beside the integration-phase rows.
+     - ota1_loop and ota_loops print the hold-phase margins beside the integration-phase rows, held at 45 degrees by the project rows ota1_hold_margin and hold_margin.
    * - R7
      - The plan's own lines sum to 74.9 dB at tt against the 76 dB stretch row.
      - Minor
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was drawn, by reading, hand calculation
      - With 2 ns non-overlap and 1 ns bottom-plate delay at ff_cold, the window at ss_hot is 37.4 ns, not 40 ns.
      - Minor
      - Only the falling edges of the bottom-plate phases are delayed. Non-overlap plus twice the delay stays within 9 ns at ss_hot.
-     - The clkgen bench prints the non-overlap, the window and their sum at every corner.
+     - The clkgen bench prints the non-overlap, the window and the non-overlap plus twice the delay at every corner, held by the project rows clock_nonoverlap, clock_window and clock_budget.
    * - C1
      - Sinc5/32 is 3 dB down at about 64 kHz and 19.6 dB down at 156.25 kHz. SNDR read on dout understates in-band white noise by about 3.7 dB and first-order leakage by about 8 dB, so a modulator limited to 69 dB by thermal noise reads 72.7 dB.
      - Major
@@ -66,14 +66,14 @@ The plan was reviewed before any circuit was drawn, by reading, hand calculation
      - A stuck y2, or swapped y1 DAC wires in INT3, leaves a DC conversion within 0.1 % FS, so the conversion and agreement rows pass with a dead second stage.
      - Major
      - The modulator bench checks each cycle's step of INT1 to INT4 against its difference equation, with the bits the comparators gave, and each bit against the sign of the integrator it quantises.
-     - The modulator bench prints step_err_max_pct and bit_errors at every corner. Its post-processing tests plant a stuck y2, a flipped DAC bit and a halved gain.
+     - The modulator bench prints step_err_max_pct and bit_errors at every corner, held by the project rows step_check (2 % of Vr) and bit_check (none). Its post-processing tests plant a stuck y2, a flipped DAC bit and a halved gain in ideal bit streams. No transistor run with a dead second stage has been made.
    * - C3
      - If phase 1 were made from clk high, the bits would change just after the rising edge that also captures them, and the capture would race the comparators.
      - Major
      - Phase 2 is made from clk high. The comparators decide when phase 2 ends, so the bits change after the falling edge and the logic captures them on the rising edge. The flow constrains y1 and y2 with the comparator's simulated least and greatest delays.
-     - The modulator bench prints capture_margin_ns, the least time between a change of y1 or y2 and the nearest rising clock edge, held at 20 ns or more by a project goal at every corner. The flow script is not built yet, so its input constraint stands on the pending list.
+     - The modulator bench prints capture_margin_ns, the least time between a change of y1 or y2 and the nearest rising clock edge, held at 20 ns or more by the project row capture_margin at every corner. The flow script is not built yet, so its input constraint stands on the pending list.
    * - C4
      - Only INT1 has a settling bench. INT2 transferring 10 % too little charge at ss_hot leaves 0.1 (1 - z^-1)^2 E1 in the output and takes the total to about 69.6 dB, unseen by the conversion row.
      - Major
      - Full-scale step benches for INT2 to INT4 with their real switches and loads at every corner, whose linear and slewing errors feed the model.
-     - int_steps runs INT2 to INT4 in a chain with their real switches, clocks, comparators and loads at every corner, and prints each one's transfer error and its settling at 40 ns. Project goals hold the transfer errors at 1 % (INT2 at 0.5 %) and the settling at 0.5 %. Feeding these errors into the model waits for the model.
+     - int_steps runs INT2 to INT4 in a chain with their real switches, clocks, comparators and loads at every corner, and prints each one's transfer error and its settling at 40 ns. The project rows int_transfer, int2_transfer and int_settling hold the transfer errors at 1 % (INT2 at 0.5 %) and the settling at 0.5 %. Feeding these errors into the model waits for the model.
