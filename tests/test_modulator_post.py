@@ -184,7 +184,7 @@ def test_crossings_both_ways():
     assert np.allclose(found, [1.5e-9, 4.5e-9, 7.5e-9])
 
 
-def test_capture_margin_picks_the_latest_transition():
+def test_capture_margin_picks_the_transition_closest_to_an_edge():
     # edges at 50 ns + n 100 ns; a bit that changes 2 ns after the falling edge leaves 48 ns
     early = 100e-9 + 2e-9
     late = 300e-9 + 30e-9
