@@ -18,35 +18,48 @@ rp2b p2bs p2b 100
 rp1 p1s p1 100
 rp1b p1bs p1b 100
 
-* differential output staircase: 0, 0.25, 0.5, 0.66, 0.73, -0.25, -0.5, -0.66, -0.73 V
-* The last level overshoots 0.72 V so that the end segment spans the swing limit.
-vstep stair 0 pwl(0 0 3.0u 0 3.01u 0.25 4.5u 0.25 4.51u 0.5 6.0u 0.5 6.01u 0.66
-+ 7.5u 0.66 7.51u 0.73 9.0u 0.73 9.01u -0.25 10.5u -0.25 10.51u -0.5 12.0u -0.5 12.01u -0.66
-+ 13.5u -0.66 13.51u -0.73 15.5u -0.73)
+* output targets, 1.2 us each from 2 us: pairs 20 mV apart centred on 0, +0.36, +0.72, -0.36 and -0.72 V
+vstep stair 0 pwl(0 -0.01 3.2u -0.01 3.21u 0.01 4.4u 0.01 4.41u 0.35 5.6u 0.35 5.61u 0.37
++ 6.8u 0.37 6.81u 0.71 8.0u 0.71 8.01u 0.73 9.2u 0.73 9.21u -0.35 10.4u -0.35 10.41u -0.37
++ 11.6u -0.37 11.61u -0.71 12.8u -0.71 12.81u -0.73 14.0u -0.73)
+
+* Servo the output onto each target: the offset and finite gain would otherwise move
+* the segment centres off the swing limit. corr integrates the output error with a
+* 0.15 us time constant and trims the drive; the input-output slope is unaffected.
+bcorr 0 corr i=6.7e6*(v(outp)-v(outn)-v(stair))*(time>2u)
+ccorr corr 0 1
+rcorr corr 0 1e12
+
 * gain -1: drive the bottom plates with the negated target
-bsp srcp 0 v=v(vcm)-v(stair)/2
-bsn srcn 0 v=v(vcm)+v(stair)/2
+bsp srcp 0 v=v(vcm)-(v(stair)-v(corr))/2
+bsn srcn 0 v=v(vcm)+(v(stair)-v(corr))/2
 rsp srcp botp 100
 rsn srcn botn 100
 
 * charge amplifier of gain -1: Cs = Ci = 1 pF of 0.5 pF units
-xcsp1 botp inn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcsp2 botp inn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcsn1 botn inp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcsn2 botn inp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcip1 inn outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcip2 inn outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcin1 inp outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcin2 inp outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcsp1 botp inn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsp2 botp inn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsn1 botn inp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsn2 botn inp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcip1 inn outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcip2 inn outp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcin1 inp outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcin2 inp outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* reset the inputs to vicm for the first 2 us, then let them float
+* reset Ci for the first 2 us, inputs to vicm and outputs to vcm
 vrst rst 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+vrstb rstb 0 pwl(0 0 2u 0 2.001u {vdd})
 xrstp inp rst vicm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrstn inn rst vicm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsop outp vcm rst rstb vdd vss tgate wn=1 wp=2
+xrson outn vcm rst rstb vdd vss tgate wn=1 wp=2
 
 xota1 inp inn outp outn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b vddota vss ota1
 
-* next-stage sampling load
+* next-stage sampling capacitance, 0.5 pF a side
+* Hang the next stage's sampling capacitors on as fixed capacitance. Switched, they
+* draw their charge at the start of phase 1 and have settled long before the second
+* integrator samples, and a cycle average would count that recovery as lost gain.
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
@@ -59,85 +72,165 @@ save v(vdd) v(inp) v(inn) v(outp) v(outn) i(vddota)
 + @m.xota1.xmcmn.msky130_fd_pr__nfet_01v8[vds] @m.xota1.xmcmn.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xota1.xmsrcp.msky130_fd_pr__pfet_01v8[vds] @m.xota1.xmsrcp.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xota1.xmsrcn.msky130_fd_pr__pfet_01v8[vds] @m.xota1.xmsrcn.msky130_fd_pr__pfet_01v8[vdsat]
-tran 0.1n 15.5u
++ @m.xota1.xmcasnp.msky130_fd_pr__nfet_01v8[vds] @m.xota1.xmcasnp.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xota1.xmcasnn.msky130_fd_pr__nfet_01v8[vds] @m.xota1.xmcasnn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xota1.xmcaspp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xota1.xmcaspp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xota1.xmcaspn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xota1.xmcaspn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+tran 0.1n 14u
 
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
-let vocm = (v(outp) + v(outn))/2
 
-* settled averages over the last five clock cycles of each level
-meas tran out0 avg vout from=2.5u to=3.0u
-meas tran in0 avg vin from=2.5u to=3.0u
-meas tran outp1 avg vout from=4.0u to=4.5u
-meas tran inp1 avg vin from=4.0u to=4.5u
-meas tran outp2 avg vout from=5.5u to=6.0u
-meas tran inp2 avg vin from=5.5u to=6.0u
-meas tran outp3 avg vout from=7.0u to=7.5u
-meas tran inp3 avg vin from=7.0u to=7.5u
-meas tran outp4 avg vout from=8.5u to=9.0u
-meas tran inp4 avg vin from=8.5u to=9.0u
-meas tran outm1 avg vout from=10.0u to=10.5u
-meas tran inm1 avg vin from=10.0u to=10.5u
-meas tran outm2 avg vout from=11.5u to=12.0u
-meas tran inm2 avg vin from=11.5u to=12.0u
-meas tran outm3 avg vout from=13.0u to=13.5u
-meas tran inm3 avg vin from=13.0u to=13.5u
-meas tran outm4 avg vout from=15.0u to=15.5u
-meas tran inm4 avg vin from=15.0u to=15.5u
+* settle 0.8 us into each level, then average four whole cycles
+meas tran out_a0 avg vout from=2.8u to=3.2u
+meas tran in_a0 avg vin from=2.8u to=3.2u
+meas tran out_b0 avg vout from=4.0u to=4.4u
+meas tran in_b0 avg vin from=4.0u to=4.4u
+meas tran out_a1 avg vout from=5.2u to=5.6u
+meas tran in_a1 avg vin from=5.2u to=5.6u
+meas tran out_b1 avg vout from=6.4u to=6.8u
+meas tran in_b1 avg vin from=6.4u to=6.8u
+meas tran out_a2 avg vout from=7.6u to=8.0u
+meas tran in_a2 avg vin from=7.6u to=8.0u
+meas tran out_b2 avg vout from=8.8u to=9.2u
+meas tran in_b2 avg vin from=8.8u to=9.2u
+meas tran out_a3 avg vout from=10.0u to=10.4u
+meas tran in_a3 avg vin from=10.0u to=10.4u
+meas tran out_b3 avg vout from=11.2u to=11.6u
+meas tran in_b3 avg vin from=11.2u to=11.6u
+meas tran out_a4 avg vout from=12.4u to=12.8u
+meas tran in_a4 avg vin from=12.4u to=12.8u
+meas tran out_b4 avg vout from=13.6u to=14.0u
+meas tran in_b4 avg vin from=13.6u to=14.0u
 
-* incremental gain of each segment, worst of the eight
-let gain_segments = vector(8)
-let gain_segments[0] = (outp1 - out0)/(inp1 - in0)
-let gain_segments[1] = (outp2 - outp1)/(inp2 - inp1)
-let gain_segments[2] = (outp3 - outp2)/(inp3 - inp2)
-let gain_segments[3] = (outp4 - outp3)/(inp4 - inp3)
-let gain_segments[4] = (outm1 - out0)/(inm1 - in0)
-let gain_segments[5] = (outm2 - outm1)/(inm2 - inm1)
-let gain_segments[6] = (outm3 - outm2)/(inm3 - inm2)
-let gain_segments[7] = (outm4 - outm3)/(inm4 - inm3)
-let gain_db = db(gain_segments)
-* an unmeasured level leaves the least unprinted, never a default element
-let guard_high = 0*out0*in0*outp1*inp1*outp2*inp2*outp3*inp3*outp4*inp4
-let guard_all = guard_high + 0*outm1*inm1*outm2*inm2*outm3*inm3*outm4*inm4
-let gain_min_db = vecmin(gain_db) + guard_all
-let swing_low_v = outm4
-let swing_high_v = outp4
-print gain_min_db swing_low_v swing_high_v
+* slope and centre of each segment
+let gain_mid = (out_b0 - out_a0)/(in_b0 - in_a0)
+let gain_pos_half = (out_b1 - out_a1)/(in_b1 - in_a1)
+let gain_pos = (out_b2 - out_a2)/(in_b2 - in_a2)
+let gain_neg_half = (out_b3 - out_a3)/(in_b3 - in_a3)
+let gain_neg = (out_b4 - out_a4)/(in_b4 - in_a4)
+let centre_mid_v = (out_a0 + out_b0)/2
+let centre_pos_v = (out_a2 + out_b2)/2
+let centre_neg_v = (out_a4 + out_b4)/2
+let span_pos_v = abs(out_b2 - out_a2)
+let span_neg_v = abs(out_b4 - out_a4)
+print centre_mid_v centre_pos_v centre_neg_v span_pos_v span_neg_v
 
-* output common mode at the quiescent level and at both ends
-meas tran out_cm_v avg vocm from=2.5u to=3.0u
-meas tran out_cm_high_v avg vocm from=8.5u to=9.0u
-meas tran out_cm_low_v avg vocm from=15.0u to=15.5u
+* Print no gain when a segment misses its place: centre more than 5 mV off or span over 20 mV
+let placed = (abs(centre_mid_v) le 0.005) * (abs(centre_pos_v - 0.72) le 0.005) * (abs(centre_neg_v + 0.72) le 0.005)
+let placed = placed * (span_pos_v le 0.0201) * (span_neg_v le 0.0201)
+if placed
+  let gain_mid_db = db(gain_mid)
+  let gain_pos_db = db(gain_pos)
+  let gain_neg_db = db(gain_neg)
+  let gain_pos_half_db = db(gain_pos_half)
+  let gain_neg_half_db = db(gain_neg_half)
+  let gains = vector(5)
+  let gains[0] = gain_mid_db
+  let gains[1] = gain_pos_db
+  let gains[2] = gain_neg_db
+  let gains[3] = gain_pos_half_db
+  let gains[4] = gain_neg_half_db
+  let gain_min_db = vecmin(gains)
+  print gain_min_db gain_mid_db gain_pos_db gain_neg_db gain_pos_half_db gain_neg_half_db
+else
+  echo "ota1_dc: a gain segment is off the swing limit, no gain printed"
+end
 
-* headroom of the tail and every current source at the quiescent level
-let mtail_t = abs(@m.xota1.xmtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
-let msinkp_t = abs(@m.xota1.xmsinkp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmsinkp.msky130_fd_pr__nfet_01v8[vdsat])
-let msinkn_t = abs(@m.xota1.xmsinkn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmsinkn.msky130_fd_pr__nfet_01v8[vdsat])
-let mcmp_t = abs(@m.xota1.xmcmp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmcmp.msky130_fd_pr__nfet_01v8[vdsat])
-let mcmn_t = abs(@m.xota1.xmcmn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmcmn.msky130_fd_pr__nfet_01v8[vdsat])
-let msrcp_t = abs(@m.xota1.xmsrcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xmsrcp.msky130_fd_pr__pfet_01v8[vdsat])
-let msrcn_t = abs(@m.xota1.xmsrcn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xmsrcn.msky130_fd_pr__pfet_01v8[vdsat])
-meas tran mtail avg mtail_t from=2.5u to=3.0u
-meas tran msinkp avg msinkp_t from=2.5u to=3.0u
-meas tran msinkn avg msinkn_t from=2.5u to=3.0u
-meas tran mcmp avg mcmp_t from=2.5u to=3.0u
-meas tran mcmn avg mcmn_t from=2.5u to=3.0u
-meas tran msrcp avg msrcp_t from=2.5u to=3.0u
-meas tran msrcn avg msrcn_t from=2.5u to=3.0u
-let margins = vector(7)
-let margins[0] = mtail
-let margins[1] = msinkp
-let margins[2] = msinkn
-let margins[3] = mcmp
-let margins[4] = mcmn
-let margins[5] = msrcp
-let margins[6] = msrcn
-let tail_headroom_v = mtail
-let headroom_min_v = vecmin(margins) + 0*mtail*msinkp*msinkn*mcmp*mcmn*msrcp*msrcn
-print tail_headroom_v headroom_min_v
+* input-referred offset, the input at zero output on the mid segment
+let offset_mv = (in_a0 - out_a0/gain_mid)*1e3
+print offset_mv
+
+* headroom of every current source and cascode at zero and at both swing ends
+* The rule holds the current sources; the cascodes' margins are printed beside them.
+* Read each margin as abs(VDS) - abs(VDSAT), averaged over the settled windows
+let m_tail = abs(@m.xota1.xmtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran h_tail_mid avg m_tail from=4.0u to=4.4u
+meas tran h_tail_pos avg m_tail from=8.8u to=9.2u
+meas tran h_tail_neg avg m_tail from=13.6u to=14.0u
+let m_sinkp = abs(@m.xota1.xmsinkp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmsinkp.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran h_sinkp_mid avg m_sinkp from=4.0u to=4.4u
+meas tran h_sinkp_pos avg m_sinkp from=8.8u to=9.2u
+meas tran h_sinkp_neg avg m_sinkp from=13.6u to=14.0u
+let m_sinkn = abs(@m.xota1.xmsinkn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmsinkn.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran h_sinkn_mid avg m_sinkn from=4.0u to=4.4u
+meas tran h_sinkn_pos avg m_sinkn from=8.8u to=9.2u
+meas tran h_sinkn_neg avg m_sinkn from=13.6u to=14.0u
+let m_cmp = abs(@m.xota1.xmcmp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmcmp.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran h_cmp_mid avg m_cmp from=4.0u to=4.4u
+meas tran h_cmp_pos avg m_cmp from=8.8u to=9.2u
+meas tran h_cmp_neg avg m_cmp from=13.6u to=14.0u
+let m_cmn = abs(@m.xota1.xmcmn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmcmn.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran h_cmn_mid avg m_cmn from=4.0u to=4.4u
+meas tran h_cmn_pos avg m_cmn from=8.8u to=9.2u
+meas tran h_cmn_neg avg m_cmn from=13.6u to=14.0u
+let m_srcp = abs(@m.xota1.xmsrcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xmsrcp.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran h_srcp_mid avg m_srcp from=4.0u to=4.4u
+meas tran h_srcp_pos avg m_srcp from=8.8u to=9.2u
+meas tran h_srcp_neg avg m_srcp from=13.6u to=14.0u
+let m_srcn = abs(@m.xota1.xmsrcn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xmsrcn.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran h_srcn_mid avg m_srcn from=4.0u to=4.4u
+meas tran h_srcn_pos avg m_srcn from=8.8u to=9.2u
+meas tran h_srcn_neg avg m_srcn from=13.6u to=14.0u
+let m_casnp = abs(@m.xota1.xmcasnp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmcasnp.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran h_casnp_mid avg m_casnp from=4.0u to=4.4u
+meas tran h_casnp_pos avg m_casnp from=8.8u to=9.2u
+meas tran h_casnp_neg avg m_casnp from=13.6u to=14.0u
+let m_casnn = abs(@m.xota1.xmcasnn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmcasnn.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran h_casnn_mid avg m_casnn from=4.0u to=4.4u
+meas tran h_casnn_pos avg m_casnn from=8.8u to=9.2u
+meas tran h_casnn_neg avg m_casnn from=13.6u to=14.0u
+let m_caspp = abs(@m.xota1.xmcaspp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota1.xmcaspp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran h_caspp_mid avg m_caspp from=4.0u to=4.4u
+meas tran h_caspp_pos avg m_caspp from=8.8u to=9.2u
+meas tran h_caspp_neg avg m_caspp from=13.6u to=14.0u
+let m_caspn = abs(@m.xota1.xmcaspn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota1.xmcaspn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran h_caspn_mid avg m_caspn from=4.0u to=4.4u
+meas tran h_caspn_pos avg m_caspn from=8.8u to=9.2u
+meas tran h_caspn_neg avg m_caspn from=13.6u to=14.0u
+let margins = vector(21)
+let margins[0] = h_tail_mid
+let margins[1] = h_tail_pos
+let margins[2] = h_tail_neg
+let margins[3] = h_sinkp_mid
+let margins[4] = h_sinkp_pos
+let margins[5] = h_sinkp_neg
+let margins[6] = h_sinkn_mid
+let margins[7] = h_sinkn_pos
+let margins[8] = h_sinkn_neg
+let margins[9] = h_cmp_mid
+let margins[10] = h_cmp_pos
+let margins[11] = h_cmp_neg
+let margins[12] = h_cmn_mid
+let margins[13] = h_cmn_pos
+let margins[14] = h_cmn_neg
+let margins[15] = h_srcp_mid
+let margins[16] = h_srcp_pos
+let margins[17] = h_srcp_neg
+let margins[18] = h_srcn_mid
+let margins[19] = h_srcn_pos
+let margins[20] = h_srcn_neg
+let cascode_margins = vector(12)
+let cascode_margins[0] = h_casnp_mid
+let cascode_margins[1] = h_casnp_pos
+let cascode_margins[2] = h_casnp_neg
+let cascode_margins[3] = h_casnn_mid
+let cascode_margins[4] = h_casnn_pos
+let cascode_margins[5] = h_casnn_neg
+let cascode_margins[6] = h_caspp_mid
+let cascode_margins[7] = h_caspp_pos
+let cascode_margins[8] = h_caspp_neg
+let cascode_margins[9] = h_caspn_mid
+let cascode_margins[10] = h_caspn_pos
+let cascode_margins[11] = h_caspn_neg
+let headroom_min_v = vecmin(margins)
+let cascode_headroom_min_v = vecmin(cascode_margins)
+let tail_headroom_v = h_tail_mid
+print tail_headroom_v headroom_min_v cascode_headroom_min_v
+print h_sinkp_neg h_sinkn_pos h_casnp_neg h_casnn_pos h_srcp_pos h_srcn_neg h_caspp_pos h_caspn_neg
 
 * idle supply power of the OTA alone
-meas tran iota avg i(vddota) from=2.5u to=3.0u
+meas tran iota avg i(vddota) from=4.0u to=4.4u
 let power_mw = -iota*v(vdd)[0]*1e3
 print power_mw
 .endc
