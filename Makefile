@@ -1,18 +1,37 @@
 # scree-cascade build and checks
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/modulator.toml
 CORNER ?= tt
 RTL := rtl/modulator_logic.sv
 CELLS := $(wildcard spice/*.spice)
+# drawn cells take their loads from extraction
+DRAWN := spice/ota1.spice spice/int1_sc.spice
 export TMPDIR := /tmp
 
-.PHONY: all build gmid cosim lint synth cosim-smoke wireload test modulator bench signoff pending clean
+.PHONY: crossings layout layout-png all build venv gmid cosim lint synth cosim-smoke wireload test modulator bench signoff pending clean
 
 all: build
 
-build: cosim lint synth wireload
+build: venv cosim lint synth wireload layout
+
+# Python packages of the project, in its own environment
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# first integrator drawn from its netlists, GDS in build/gds
+layout: venv
+	$(PYTHON) layout/int1.py
+
+# pictures of the drawn cells for doc/img, with the klayout module of PYTHON_EXE
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py
 
 # gm/ID tables of the core devices
 gmid:
@@ -46,21 +65,25 @@ cosim-smoke: build/cosim/logic_cosim.vvp
 
 # estimated wire loads are up to date
 wireload:
-	$(PYTHON) tools/wireload.py --check $(CELLS)
+	$(PYTHON) tools/wireload.py --check $(filter-out $(DRAWN),$(CELLS))
 
 test: build
 	$(PYTHON) -m pytest -q tests
 
 # typical modulator run, printed
 modulator: build
-	$(SIGNOFF) sim $(CONFIG) modulator --corner $(CORNER)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CONFIG) modulator --corner $(CORNER) --out build/modulator
 
 # one bench at one corner: make bench BENCH=ota1_dc CORNER=ss_cold
 bench: build
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) run $(CONFIG)
+
+# block benches at the crossing corners, outside CI (about 10 minutes on 8 cores)
+crossings: build
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) tools/crossings.py
 
 pending:
 	@cat signoff/pending

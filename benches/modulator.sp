@@ -53,7 +53,7 @@ alogic [dclk drst_n dy1 dy2 kfen kf5 kf4 kf3 kf2 kf1 kf0]
 + [dvalid dcalibrating dcal_done dk5 dk4 dk3 dk2 dk1 dk0] logic_cosim
 
 .control
-save i(vsupply) v(y1) v(y2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.o4p) v(xdut.o4n)
+save i(vsupply) v(clk) v(y1) v(y2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n) v(xdut.o4p) v(xdut.o4n)
 tran 0.5n 20.2u 0 0.5n
 meas tran supply_current avg i(vsupply) from=10u to=20u
 let power_mw = -supply_current * vdd_volts * 1000
@@ -69,6 +69,7 @@ let cm3 = (v(xdut.o3p) + v(xdut.o3n)) / 2
 let cm4 = (v(xdut.o4p) + v(xdut.o4n)) / 2
 let y1v = v(y1)
 let y2v = v(y2)
-wrdata analog.txt i1 i2 i3 i4 cm1 cm2 cm3 cm4 y1v y2v
+let clkv = v(clk)
+wrdata analog.txt i1 i2 i3 i4 cm1 cm2 cm3 cm4 y1v y2v clkv
 .endc
 .end

@@ -64,18 +64,12 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 .control
+* Read vdsat from the bias generator's replicas, which have the density and length of
+* the OTA devices they set: the drawn OTA's devices are renumbered by extraction.
 save v(vdd) v(inp) v(inn) v(outp) v(outn) i(vddota)
-+ @m.xota1.xmtail.msky130_fd_pr__pfet_01v8[vds] @m.xota1.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xota1.xmsinkp.msky130_fd_pr__nfet_01v8[vds] @m.xota1.xmsinkp.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xota1.xmsinkn.msky130_fd_pr__nfet_01v8[vds] @m.xota1.xmsinkn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xota1.xmcmp.msky130_fd_pr__nfet_01v8[vds] @m.xota1.xmcmp.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xota1.xmcmn.msky130_fd_pr__nfet_01v8[vds] @m.xota1.xmcmn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xota1.xmsrcp.msky130_fd_pr__pfet_01v8[vds] @m.xota1.xmsrcp.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xota1.xmsrcn.msky130_fd_pr__pfet_01v8[vds] @m.xota1.xmsrcn.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xota1.xmcasnp.msky130_fd_pr__nfet_01v8[vds] @m.xota1.xmcasnp.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xota1.xmcasnn.msky130_fd_pr__nfet_01v8[vds] @m.xota1.xmcasnn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xota1.xmcaspp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xota1.xmcaspp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xota1.xmcaspn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xota1.xmcaspn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ v(xota1.tail) v(xota1.foldp) v(xota1.foldn) v(xota1.srcp) v(xota1.srcn)
++ @m.xbias.xmnd.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xmpd.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xbias.xmncd.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xmpcd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 tran 0.1n 14u
 
 let vout = v(outp) - v(outn)
@@ -143,52 +137,49 @@ print offset_mv
 
 * headroom of every current source and cascode at zero and at both swing ends
 * The rule holds the current sources; the cascodes' margins are printed beside them.
-* Read each margin as abs(VDS) - abs(VDSAT), averaged over the settled windows
-let m_tail = abs(@m.xota1.xmtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
+* The sinks on vbn and on the common-mode control share their drain node, and both
+* are judged against the vbn unit's vdsat.
+let sink_vdsat = abs(@m.xbias.xmnd.msky130_fd_pr__nfet_01v8[vdsat])
+let source_vdsat = abs(@m.xbias.xmpd.msky130_fd_pr__pfet_01v8[vdsat])
+let ncascode_vdsat = abs(@m.xbias.xmncd.msky130_fd_pr__nfet_01v8[vdsat])
+let pcascode_vdsat = abs(@m.xbias.xmpcd.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m_tail = v(vdd) - v(xota1.tail) - source_vdsat
+let m_sinkp = v(xota1.foldp) - sink_vdsat
+let m_sinkn = v(xota1.foldn) - sink_vdsat
+let m_srcp = v(vdd) - v(xota1.srcp) - source_vdsat
+let m_srcn = v(vdd) - v(xota1.srcn) - source_vdsat
+let m_casnp = v(outp) - v(xota1.foldp) - ncascode_vdsat
+let m_casnn = v(outn) - v(xota1.foldn) - ncascode_vdsat
+let m_caspp = v(xota1.srcp) - v(outp) - pcascode_vdsat
+let m_caspn = v(xota1.srcn) - v(outn) - pcascode_vdsat
 meas tran h_tail_mid avg m_tail from=4.0u to=4.4u
 meas tran h_tail_pos avg m_tail from=8.8u to=9.2u
 meas tran h_tail_neg avg m_tail from=13.6u to=14.0u
-let m_sinkp = abs(@m.xota1.xmsinkp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmsinkp.msky130_fd_pr__nfet_01v8[vdsat])
 meas tran h_sinkp_mid avg m_sinkp from=4.0u to=4.4u
 meas tran h_sinkp_pos avg m_sinkp from=8.8u to=9.2u
 meas tran h_sinkp_neg avg m_sinkp from=13.6u to=14.0u
-let m_sinkn = abs(@m.xota1.xmsinkn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmsinkn.msky130_fd_pr__nfet_01v8[vdsat])
 meas tran h_sinkn_mid avg m_sinkn from=4.0u to=4.4u
 meas tran h_sinkn_pos avg m_sinkn from=8.8u to=9.2u
 meas tran h_sinkn_neg avg m_sinkn from=13.6u to=14.0u
-let m_cmp = abs(@m.xota1.xmcmp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmcmp.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran h_cmp_mid avg m_cmp from=4.0u to=4.4u
-meas tran h_cmp_pos avg m_cmp from=8.8u to=9.2u
-meas tran h_cmp_neg avg m_cmp from=13.6u to=14.0u
-let m_cmn = abs(@m.xota1.xmcmn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmcmn.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran h_cmn_mid avg m_cmn from=4.0u to=4.4u
-meas tran h_cmn_pos avg m_cmn from=8.8u to=9.2u
-meas tran h_cmn_neg avg m_cmn from=13.6u to=14.0u
-let m_srcp = abs(@m.xota1.xmsrcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xmsrcp.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran h_srcp_mid avg m_srcp from=4.0u to=4.4u
 meas tran h_srcp_pos avg m_srcp from=8.8u to=9.2u
 meas tran h_srcp_neg avg m_srcp from=13.6u to=14.0u
-let m_srcn = abs(@m.xota1.xmsrcn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota1.xmsrcn.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran h_srcn_mid avg m_srcn from=4.0u to=4.4u
 meas tran h_srcn_pos avg m_srcn from=8.8u to=9.2u
 meas tran h_srcn_neg avg m_srcn from=13.6u to=14.0u
-let m_casnp = abs(@m.xota1.xmcasnp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmcasnp.msky130_fd_pr__nfet_01v8[vdsat])
 meas tran h_casnp_mid avg m_casnp from=4.0u to=4.4u
 meas tran h_casnp_pos avg m_casnp from=8.8u to=9.2u
 meas tran h_casnp_neg avg m_casnp from=13.6u to=14.0u
-let m_casnn = abs(@m.xota1.xmcasnn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota1.xmcasnn.msky130_fd_pr__nfet_01v8[vdsat])
 meas tran h_casnn_mid avg m_casnn from=4.0u to=4.4u
 meas tran h_casnn_pos avg m_casnn from=8.8u to=9.2u
 meas tran h_casnn_neg avg m_casnn from=13.6u to=14.0u
-let m_caspp = abs(@m.xota1.xmcaspp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota1.xmcaspp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 meas tran h_caspp_mid avg m_caspp from=4.0u to=4.4u
 meas tran h_caspp_pos avg m_caspp from=8.8u to=9.2u
 meas tran h_caspp_neg avg m_caspp from=13.6u to=14.0u
-let m_caspn = abs(@m.xota1.xmcaspn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota1.xmcaspn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 meas tran h_caspn_mid avg m_caspn from=4.0u to=4.4u
 meas tran h_caspn_pos avg m_caspn from=8.8u to=9.2u
 meas tran h_caspn_neg avg m_caspn from=13.6u to=14.0u
-let margins = vector(21)
+let margins = vector(15)
 let margins[0] = h_tail_mid
 let margins[1] = h_tail_pos
 let margins[2] = h_tail_neg
@@ -198,18 +189,12 @@ let margins[5] = h_sinkp_neg
 let margins[6] = h_sinkn_mid
 let margins[7] = h_sinkn_pos
 let margins[8] = h_sinkn_neg
-let margins[9] = h_cmp_mid
-let margins[10] = h_cmp_pos
-let margins[11] = h_cmp_neg
-let margins[12] = h_cmn_mid
-let margins[13] = h_cmn_pos
-let margins[14] = h_cmn_neg
-let margins[15] = h_srcp_mid
-let margins[16] = h_srcp_pos
-let margins[17] = h_srcp_neg
-let margins[18] = h_srcn_mid
-let margins[19] = h_srcn_pos
-let margins[20] = h_srcn_neg
+let margins[9] = h_srcp_mid
+let margins[10] = h_srcp_pos
+let margins[11] = h_srcp_neg
+let margins[12] = h_srcn_mid
+let margins[13] = h_srcn_pos
+let margins[14] = h_srcn_neg
 let cascode_margins = vector(12)
 let cascode_margins[0] = h_casnp_mid
 let cascode_margins[1] = h_casnp_pos
@@ -227,7 +212,6 @@ let headroom_min_v = vecmin(margins)
 let cascode_headroom_min_v = vecmin(cascode_margins)
 let tail_headroom_v = h_tail_mid
 print tail_headroom_v headroom_min_v cascode_headroom_min_v
-print h_sinkp_neg h_sinkn_pos h_casnp_neg h_casnn_pos h_srcp_pos h_srcn_neg h_caspp_pos h_caspn_neg
 
 * idle supply power of the OTA alone
 meas tran iota avg i(vddota) from=4.0u to=4.4u

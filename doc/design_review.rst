@@ -77,3 +77,121 @@ The plan was reviewed before any circuit was drawn, by reading, hand calculation
      - Major
      - Full-scale step benches for INT2 to INT4 with their real switches and loads at every corner, whose linear and slewing errors feed the model.
      - int_steps runs INT2 to INT4 in a chain with their real switches, clocks, comparators and loads at every corner, and prints each one's transfer error and its settling at 40 ns. The project rows int_transfer, int2_transfer and int_settling hold the transfer errors at 1 % (INT2 at 0.5 %) and the settling at 0.5 %. Feeding these errors into the model waits for the model.
+
+Review of the first cut
+-----------------------
+
+The first-cut netlists, benches, post-processing, logic and documents were read, and short benches were run at single corners. Findings F1 to F12 came with a failing case each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - OTA1's gain at fs, 1.62 V, 105 C was 48.9 dB, below the specification's 50 dB.
+     - Blocker
+     - fs_hot is a fifth corner of every row. OTA1 was resized for at least 53 dB on the schematic at every corner (see the design notes, "OTA1 gain at the swing limits").
+     - ota1_dc at five corners, held at 53 dB by the project row ota1_gain_rule and at 50 dB by the locked row ota1_gain on the extracted OTA. The crossing runs (doc/crossings.rst).
+   * - F2
+     - ota1_dc took the slope over 0.66 to 0.73 V, so its figure was the gain near 0.69 V.
+     - Blocker
+     - The slope is taken over 20 mV segments centred on 0, +-0.36 and +-0.72 V. A servo places each segment on its target, and no gain is printed when a centre is more than 5 mV off.
+     - ota1_dc prints the centres beside the gains.
+   * - F3
+     - OTA2 and OTA3 gains came from AC with an ideal common-mode point, which leaves out the switched CMFB capacitor's load.
+     - Major
+     - The gains are read by transient with the switched-capacitor CMFB running, as for OTA1.
+     - ota23_dc, held at 45 dB by the project rows ota2_gain and ota3_gain.
+   * - F4
+     - The headroom rule was read at the quiescent level only.
+     - Major
+     - Headroom is read at zero and at both swing ends, against the vdsat of the bias replicas, and the cascodes' margins are printed beside the current sources'.
+     - ota1_dc, held at 0.1 V by the project row ota1_headroom at every corner.
+   * - F5
+     - The comparator bench drove 1 mV from an ideal source into lumped loads.
+     - Major
+     - Each comparator is driven through the output impedance of OTA2 into the real DAC steering gates, and decides +-1 mV about its own trip point, whose offset is printed.
+     - comparator bench at every corner and in each mismatch sample (project rows comparator_resolve and comparator_mismatch).
+   * - F6
+     - The modulator deck ran at the default reltol.
+     - Major
+     - A run at reltol = 1e-4 was compared with the default (design notes, "Modulator tolerance").
+     - Recorded run at tt.
+   * - F7
+     - Start-up sampled each common mode once a cycle, so an excursion inside phase 1 was missed.
+     - Major
+     - Start-up is judged on the continuous waveform, and the clock period and edges are read from the simulated clock.
+     - tests/test_modulator_post.py (a phase-1 excursion, a stretched clock cycle).
+   * - F8
+     - Settling took its final value 6.6 ns after the 40 ns point, and no step ended at the swing limit.
+     - Minor
+     - int1_step and int_steps stretch phase 2 of each measured cycle to 250 ns and read the final value at its end. INT1 and INT2 take steps of three sizes, with full-scale steps ending at +0.72 and -0.72 V.
+     - int1_step and int_steps at every corner, and in each mismatch sample.
+   * - F9
+     - The README's make test failed on a fresh machine.
+     - Major
+     - make creates the Python environment itself, and .ci/run calls the README's two commands.
+     - .ci/run on a clean clone with an empty HOME.
+   * - F10
+     - The logic tests passed with shortened sinc5 chains and a truncated k product.
+     - Major
+     - Full-scale streams, extreme k and a direct H2 reference.
+     - Not built yet, listed as pending (logic_bench).
+   * - F11
+     - Scaling, latency and the valid pulse of dout and dfast were written nowhere.
+     - Major
+     - A ports table of the logic.
+     - The datasheet, not written yet, listed as pending.
+   * - F12
+     - rst_n released 1,322 flops asynchronously, and the three word-rate multipliers took 29 % of the area.
+     - Minor
+     - A two-flop reset synchroniser and one shared multiplier.
+     - Not built yet, listed as pending (logic_bench).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The cycle-200 agreement row barely depends on the model: A1 must fall to 28 dB before it moves by 1 %.
+     - Major
+     - A project row replays the transistor run's input and bits through the model's integrator equations from cycle 100 to 200.
+     - The model, not built yet (pending as model).
+   * - P2
+     - One circuit holding every fixture simulates all of them in every transient, 211 to 590 core-minutes for 40 samples.
+     - Blocker for the CI budget
+     - Each fixture runs in its own ngspice start, one after another, in tools/params.py.
+     - The mismatch bench's recorded time per sample (design notes, "Mismatch bench time").
+   * - P3
+     - A deck's post script gets no $SIGNOFF_HEADER, so the modulator deck cannot run the parameter script.
+     - Major
+     - The modulator bench becomes a command bench that lists its cells.
+     - Waits for the model (pending as agreement).
+   * - P4
+     - OTA noise integrated over the band alone misses folding, 10.3 dB more in band.
+     - Major
+     - .noise integrated over the closed-loop band in each phase, 1/OSR of it in band, plus the in-band 1/f part.
+     - The model, not built yet.
+   * - P5
+     - The model's only nonlinearity was A(v), so a circuit with HD3 of -78 dBc would pass.
+     - Major
+     - A level-dependent transfer error fitted to steps of three or more sizes up to the swing limit.
+     - int1_step and int_steps print the transfer error of each step size with its end level; the model's fit is not built yet.
+   * - P6
+     - Multiplying the measured transfer ratio by b(A) counts the finite-gain error twice.
+     - Minor
+     - The model takes the measured ratio in place of b(A).
+     - The model, not built yet.

@@ -1,6 +1,7 @@
 """Modulator logic against the ideal cascade, in Icarus and through ngspice."""
 
 import shutil
+import sys
 import subprocess
 from pathlib import Path
 
@@ -8,6 +9,9 @@ import numpy as np
 import pytest
 
 import ideal_modulator as ideal
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import modulator_post  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "modulator_logic.sv"
@@ -135,6 +139,8 @@ def test_dc_input_settles_to_half_scale(bench):
     print(f"worst settled dout error {np.max(np.abs(settled - 0.5)) * 100:.5f} % FS")
     assert np.all(np.abs(settled - 0.5) < 1e-4)
     assert abs(dfast[SETTLE_WORDS] / ideal.FULL_SCALE_SINC3 - 0.5) < 1e-3
+    # the modulator bench reads the RTL's dfast with its own full-scale constant
+    assert abs(dfast[SETTLE_WORDS] / modulator_post.DFAST_FULL_SCALE - 0.5) < 1e-3
 
 
 def test_reset_leaves_no_unknown_output(bench):

@@ -8,7 +8,9 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import modulator_post as post  # noqa: E402
 
-PERIOD = post.PERIOD
+PERIOD = 100e-9
+FIRST_RISING_EDGE = 50e-9
+RISING_EDGES = FIRST_RISING_EDGE + PERIOD * np.arange(0, 300)
 
 
 def ideal_states(input_fs, cycles, vref=post.VREF):
@@ -53,6 +55,11 @@ def write_analog(path, input_fs, vdd=1.8, cycles=203, cm_offset=None):
             wave = np.full_like(time, post.VCM)
             if cm_offset is not None:
                 wave = wave + cm_offset(time, int(name[2:]))
+        elif name == "clk":
+            # phase 2 (clock high) from 50 ns + n 100 ns, ending with cycle n + 1
+            nanoseconds = np.rint(time * 1e9).astype(int)
+            wave = np.where(np.mod(nanoseconds - 50, 100) < 50, vdd, 0.0)
+            wave[nanoseconds < 50] = 0.0
         else:
             wave = np.where(bits[name][bit_index] > 0, vdd, 0.0)
         columns += [time, wave]
@@ -76,20 +83,49 @@ def test_dfast_at_cycle_200(tmp_path):
 
 
 def test_startup_picks_last_excursion_of_any_integrator():
-    good = np.full(10, post.VCM)
-    late = good.copy()
-    late[6] += 0.08
-    early = good.copy()
-    early[2] -= 0.06
-    assert post.startup_cycles([early, late], first_cycle=1) == 8
-    assert post.startup_cycles([late, early], first_cycle=1) == 8
-    assert post.startup_cycles([good, good], first_cycle=1) == 1
+    time = np.arange(0, 2e-6, 1e-9)
+    good = np.full_like(time, post.VCM)
+    late = np.where((time > 0.6e-6) & (time < 0.65e-6), post.VCM + 0.08, post.VCM)
+    early = np.where(time < 0.2e-6, post.VCM - 0.06, post.VCM)
+    # the late excursion ends at 0.65 us, inside cycle 7
+    assert post.startup_cycles(time, [early, late], PERIOD) == 7
+    assert post.startup_cycles(time, [late, early], PERIOD) == 7
+    assert post.startup_cycles(time, [good, good], PERIOD) == 1
+
+
+def test_startup_sees_an_excursion_inside_phase_1():
+    # 100 mV out for 20 ns of every phase 1 until 3 us, back at vcm by each cycle's end
+    time = np.arange(0, 5e-6, 0.5e-9)
+    phase = np.mod(time, PERIOD)
+    trace = np.where((time < 3e-6) & (phase > 60e-9) & (phase < 80e-9), post.VCM + 0.1, post.VCM)
+    assert post.startup_cycles(time, [trace], PERIOD) == 30
 
 
 def test_startup_fails_when_never_settled():
-    bad = np.full(10, post.VCM + 0.2)
+    time = np.arange(0, 1e-6, 1e-9)
+    bad = np.full_like(time, post.VCM + 0.2)
     with pytest.raises(post.BenchError):
-        post.startup_cycles([bad], first_cycle=1)
+        post.startup_cycles(time, [bad], PERIOD)
+
+
+def test_clock_edges_from_waveform():
+    time = np.arange(0, 1e-6, 0.5e-9)
+    clock = np.where(np.mod(time - 20e-9, 80e-9) < 40e-9, 1.8, 0.0)
+    clock[time < 20e-9] = 0.0
+    rising, falling, period = post.clock_edges(time, clock, 1.8)
+    assert period == pytest.approx(80e-9, rel=1e-3)
+    assert rising[0] == pytest.approx(20e-9, abs=0.5e-9)
+    assert falling[0] == pytest.approx(60e-9, abs=0.5e-9)
+
+
+def test_clock_edges_fail_on_a_stretched_cycle():
+    time = np.arange(0, 1e-6, 0.5e-9)
+    clock = np.where(np.mod(time, 100e-9) < 50e-9, 1.8, 0.0)
+    clock[(time > 400e-9) & (time < 520e-9)] = 1.8
+    with pytest.raises(post.BenchError):
+        post.clock_edges(time, clock, 1.8)
+    with pytest.raises(post.BenchError):
+        post.clock_edges(time, np.zeros_like(time), 1.8)
 
 
 def test_ideal_steps_have_no_error():
@@ -138,11 +174,12 @@ def test_figures_from_files(tmp_path):
 
 def test_figures_startup_from_late_common_mode(tmp_path):
     write_trace(tmp_path / "logic_trace.txt", lambda cycle: 0)
-    # integrator 3 settles at 4.0 us, integrator 1 at 2.0 us; the first sample after 4.0 us ends cycle 41
+    # integrator 3 settles at 4.0 us, integrator 1 at 2.0 us; 4.0 us ends cycle 40
     offset = lambda time, index: np.where(time < {1: 2.0e-6, 3: 4.0e-6}.get(index, 0.0), 0.3, 0.0)
     write_analog(tmp_path / "analog.txt", 0.5, cm_offset=offset)
     values = post.figures(str(tmp_path), 0.5, 1.8)
     assert values["startup_cycles"] == 41
+    assert values["clock_period_ns"] == pytest.approx(100.0, rel=1e-3)
     assert values["err_pct_fs"] == pytest.approx(50.0)
 
 
@@ -188,19 +225,19 @@ def test_capture_margin_picks_the_transition_closest_to_an_edge():
     # edges at 50 ns + n 100 ns; a bit that changes 2 ns after the falling edge leaves 48 ns
     early = 100e-9 + 2e-9
     late = 300e-9 + 30e-9
-    assert post.capture_margin_ns([early, late]) == pytest.approx(20.0)
-    assert post.capture_margin_ns([late, early]) == pytest.approx(20.0)
-    assert post.capture_margin_ns([early]) == pytest.approx(48.0)
+    assert post.capture_margin_ns([early, late], RISING_EDGES) == pytest.approx(20.0)
+    assert post.capture_margin_ns([late, early], RISING_EDGES) == pytest.approx(20.0)
+    assert post.capture_margin_ns([early], RISING_EDGES) == pytest.approx(48.0)
 
 
 def test_capture_margin_on_either_side_of_the_edge():
     # 1 ns after the rising edge races the capture as much as 1 ns before it
-    assert post.capture_margin_ns([151e-9]) == pytest.approx(1.0)
-    assert post.capture_margin_ns([149e-9]) == pytest.approx(1.0)
+    assert post.capture_margin_ns([151e-9], RISING_EDGES) == pytest.approx(1.0)
+    assert post.capture_margin_ns([149e-9], RISING_EDGES) == pytest.approx(1.0)
     # halfway between edges is the best place
-    assert post.capture_margin_ns([100e-9]) == pytest.approx(50.0)
+    assert post.capture_margin_ns([100e-9], RISING_EDGES) == pytest.approx(50.0)
 
 
 def test_capture_margin_without_transitions_fails():
     with pytest.raises(post.BenchError):
-        post.capture_margin_ns([])
+        post.capture_margin_ns([], RISING_EDGES)

@@ -6,14 +6,13 @@ import sys
 
 import numpy as np
 
-PERIOD = 100e-9
 VREF = 0.6
 VCM = 0.8
 CM_BAND = 0.05
 DFAST_FULL_SCALE = 10**6 * 32**3
 CHECK_FIRST, CHECK_LAST = 100, 200
 BIT_DEADBAND = 0.01
-FIRST_RISING_EDGE = 50e-9
+PERIOD_TOLERANCE = 0.01
 
 # integrator gains: input, y1 DAC, y2 DAC
 GAINS = {
@@ -22,7 +21,7 @@ GAINS = {
     "i3": (1.0, 0.375, 0.25),
     "i4": (0.5, 0.0, 0.25),
 }
-ANALOG_COLUMNS = ["i1", "i2", "i3", "i4", "cm1", "cm2", "cm3", "cm4", "y1", "y2"]
+ANALOG_COLUMNS = ["i1", "i2", "i3", "i4", "cm1", "cm2", "cm3", "cm4", "y1", "y2", "clk"]
 
 
 class BenchError(Exception):
@@ -83,16 +82,33 @@ def sample(time, values, instants):
     return np.interp(instants, time, values)
 
 
-def startup_cycles(cm_by_cycle, first_cycle=1, target=VCM, band=CM_BAND):
-    """First cycle from which every common mode stays within the band to the end.
+def startup_cycles(time, cm_traces, period, target=VCM, band=CM_BAND):
+    """Cycles from time zero until every common-mode waveform stays within the band to the end.
 
-    cm_by_cycle holds one row per integrator, one column per cycle from first_cycle on.
+    The waveforms are judged at every time point, so an excursion inside any phase counts.
     """
-    inside = np.all(np.abs(np.asarray(cm_by_cycle) - target) <= band, axis=0)
-    if not inside[-1]:
+    outside = np.zeros_like(time, dtype=bool)
+    for trace in cm_traces:
+        outside |= np.abs(np.asarray(trace) - target) > band
+    if outside[-1]:
         raise BenchError("a common mode is outside its band at the end of the run")
-    outside = np.flatnonzero(~inside)
-    return first_cycle if outside.size == 0 else int(outside[-1] + 1 + first_cycle)
+    index = np.flatnonzero(outside)
+    if index.size == 0:
+        return 1
+    return int(math.ceil(time[index[-1] + 1] / period))
+
+
+def clock_edges(time, clock, vdd):
+    """Rising and falling edge times of the clock waveform, and its period."""
+    rising = rising_crossings(time, clock, vdd / 2)
+    falling = rising_crossings(time, -np.asarray(clock), -vdd / 2)
+    if rising.size < 3 or falling.size < 3:
+        raise BenchError("fewer than three clock edges in the analog samples")
+    spacing = np.diff(rising)
+    period = float(np.median(spacing))
+    if np.any(np.abs(spacing - period) > PERIOD_TOLERANCE * period):
+        raise BenchError(f"clock period varies from {spacing.min():.4g} to {spacing.max():.4g} s")
+    return rising, falling, period
 
 
 def step_errors_pct(states, bits, input_volts, vref=VREF):
@@ -130,13 +146,22 @@ def crossings(time, values, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def capture_margin_ns(transition_times, first_edge=FIRST_RISING_EDGE, period=PERIOD):
+def rising_crossings(time, values, level):
+    """Times at which a waveform rises through a level."""
+    values = np.asarray(values)
+    index = np.flatnonzero((values[:-1] <= level) & (values[1:] > level))
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def capture_margin_ns(transition_times, edges):
     """Least time between a bit transition and the nearest rising clock edge, before or after it."""
     times = np.asarray(transition_times, dtype=float)
     if times.size == 0:
         raise BenchError("no bit transition in the checked cycles")
-    phase = np.mod(times - first_edge, period)
-    return float(np.min(np.minimum(phase, period - phase)) * 1e9)
+    edges = np.asarray(edges, dtype=float)
+    distance = np.abs(times[:, None] - edges[None, :])
+    return float(np.min(distance) * 1e9)
 
 
 def figures(run_dir, input_fs, vdd):
@@ -144,22 +169,21 @@ def figures(run_dir, input_fs, vdd):
     result = {"err_pct_fs": conversion_error_pct(dfast_at(words, CHECK_LAST), input_fs)}
 
     time, analog = read_analog(os.path.join(run_dir, "analog.txt"))
-    last = int(math.floor(time[-1] / PERIOD)) - 1
+    rising, falling, period = clock_edges(time, analog["clk"], vdd)
+    result["clock_period_ns"] = period * 1e9
+    result["startup_cycles"] = startup_cycles(time, [analog[f"cm{index}"] for index in range(1, 5)], period)
+
+    # cycle n ends with the n-th falling edge, where phase 2 ends
+    last = falling.size - 1
     if last < CHECK_LAST:
         raise BenchError(f"the run ends at cycle {last}, before cycle {CHECK_LAST}")
-    cycles = np.arange(1, last + 1)
 
-    # sample states at the end of phase 2, bits in the following phase 1
-    state_instants = cycles * PERIOD - 1e-9
-    bit_instants = cycles * PERIOD + 0.45 * PERIOD
-    cms = [sample(time, analog[f"cm{index}"], state_instants) for index in range(1, 5)]
-    result["startup_cycles"] = startup_cycles(cms, first_cycle=1)
-
-    window = slice(CHECK_FIRST - 1, CHECK_LAST)
-    states = {name: sample(time, analog[name], state_instants)[window] for name in GAINS}
+    # sample states just before phase 2 ends, bits in the following phase 1
+    ends = falling[CHECK_FIRST - 1:CHECK_LAST]
+    states = {name: sample(time, analog[name], ends - 1e-9) for name in GAINS}
     bits = {}
     for name in ("y1", "y2"):
-        level = sample(time, analog[name], bit_instants)[window]
+        level = sample(time, analog[name], ends + 0.45 * period)
         bits[name] = np.where(level > vdd / 2, 1.0, -1.0)
     errors = step_errors_pct(states, bits, input_fs * VREF)
     for name, values in errors.items():
@@ -168,12 +192,12 @@ def figures(run_dir, input_fs, vdd):
     result["bit_errors"] = bit_errors(states, bits)
 
     # bits must change well away from the rising edge that captures them
-    start, stop = (CHECK_FIRST - 1) * PERIOD, CHECK_LAST * PERIOD
+    start, stop = ends[0], ends[-1]
     transitions = []
     for name in ("y1", "y2"):
         times = crossings(time, analog[name], vdd / 2)
         transitions.extend(times[(times >= start) & (times <= stop)])
-    result["capture_margin_ns"] = capture_margin_ns(transitions)
+    result["capture_margin_ns"] = capture_margin_ns(transitions, rising)
     result["y1_density"] = float(np.mean(bits["y1"] > 0))
     return result
 

@@ -1,0 +1,6 @@
+* The cells of bench mismatch
+* ota2
+.subckt ota2 inp inn outp outn
+r1 inp outp 1k
+r2 inn outn 1k
+.ends ota2
