@@ -10,7 +10,7 @@ xbias ibias vbn vbnc vbp vbpc vicm vdd vss bias
 
 * 10 MHz clock through a 100 ohm source, phase 2 while high
 * Sixteen ordinary cycles settle the common-mode loops. Phase 2 of every later
-* cycle is stretched to 250 ns, so that each step's final value is read long
+* cycle is stretched to 150 ns, so that each step's final value is read long
 * after the 40 ns point.
 vclk clksrc 0 pwl(0n 0 1n {vdd} 49n {vdd} 50n 0 100n 0 101n {vdd} 149n {vdd} 150n 0 200n 0 201n {vdd}
 + 249n {vdd} 250n 0 300n 0 301n {vdd} 349n {vdd} 350n 0 400n 0 401n {vdd} 449n {vdd} 450n 0
@@ -18,13 +18,13 @@ vclk clksrc 0 pwl(0n 0 1n {vdd} 49n {vdd} 50n 0 100n 0 101n {vdd} 149n {vdd} 150
 + 749n {vdd} 750n 0 800n 0 801n {vdd} 849n {vdd} 850n 0 900n 0 901n {vdd} 949n {vdd} 950n 0
 + 1000n 0 1001n {vdd} 1049n {vdd} 1050n 0 1100n 0 1101n {vdd} 1149n {vdd} 1150n 0 1200n 0
 + 1201n {vdd} 1249n {vdd} 1250n 0 1300n 0 1301n {vdd} 1349n {vdd} 1350n 0 1400n 0 1401n {vdd}
-+ 1449n {vdd} 1450n 0 1500n 0 1501n {vdd} 1549n {vdd} 1550n 0 1600n 0 1601n {vdd} 1849n {vdd}
-+ 1850n 0 1900n 0 1901n {vdd} 2149n {vdd} 2150n 0 2200n 0 2201n {vdd} 2449n {vdd} 2450n 0
-+ 2500n 0 2501n {vdd} 2749n {vdd} 2750n 0 2800n 0 2801n {vdd} 3049n {vdd} 3050n 0 3100n 0
-+ 3101n {vdd} 3349n {vdd} 3350n 0 3400n 0 3401n {vdd} 3649n {vdd} 3650n 0 3700n 0 3701n {vdd}
-+ 3949n {vdd} 3950n 0 4000n 0 4001n {vdd} 4249n {vdd} 4250n 0 4300n 0 4301n {vdd} 4549n {vdd}
-+ 4550n 0 4600n 0 4601n {vdd} 4849n {vdd} 4850n 0 4900n 0 4901n {vdd} 5149n {vdd} 5150n 0
-+ 5200n 0 5201n {vdd} 5449n {vdd} 5450n 0)
++ 1449n {vdd} 1450n 0 1500n 0 1501n {vdd} 1549n {vdd} 1550n 0 1600n 0 1601n {vdd} 1749n {vdd}
++ 1750n 0 1800n 0 1801n {vdd} 1949n {vdd} 1950n 0 2000n 0 2001n {vdd} 2149n {vdd} 2150n 0
++ 2200n 0 2201n {vdd} 2349n {vdd} 2350n 0 2400n 0 2401n {vdd} 2549n {vdd} 2550n 0 2600n 0
++ 2601n {vdd} 2749n {vdd} 2750n 0 2800n 0 2801n {vdd} 2949n {vdd} 2950n 0 3000n 0 3001n {vdd}
++ 3149n {vdd} 3150n 0 3200n 0 3201n {vdd} 3349n {vdd} 3350n 0 3400n 0 3401n {vdd} 3549n {vdd}
++ 3550n 0 3600n 0 3601n {vdd} 3749n {vdd} 3750n 0 3800n 0 3801n {vdd} 3949n {vdd} 3950n 0
++ 4000n 0 4001n {vdd} 4149n {vdd} 4150n 0)
 rclk clksrc clk 100
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clkgen
 
@@ -45,31 +45,31 @@ vinp inpsrc 0 pwl(0n 1.100 20n 1.100 21n 0.500 120n 0.500 121n 1.100 220n 1.100 
 + 321n 1.100 420n 1.100 421n 0.500 520n 0.500 521n 1.100 620n 1.100 621n 0.500 720n 0.500
 + 721n 1.100 820n 1.100 821n 0.500 920n 0.500 921n 1.100 1020n 1.100 1021n 0.500 1120n 0.500
 + 1121n 1.100 1220n 1.100 1221n 0.500 1320n 0.500 1321n 1.100 1420n 1.100 1421n 0.500
-+ 1520n 0.500 1521n 1.100 1620n 1.100 1621n 0.740 1920n 0.740 1921n 1.100 2220n 1.100
-+ 2221n 0.500 2520n 0.500 2521n 0.800 2820n 0.800 2821n 0.950 3120n 0.950 3121n 0.500
-+ 3420n 0.500 3421n 0.500 3720n 0.500 3721n 1.070 4020n 1.070 4021n 0.500 4320n 0.500
-+ 4321n 1.100 4620n 1.100 4621n 0.800 4920n 0.800 4921n 0.650)
++ 1520n 0.500 1521n 1.100 1620n 1.100 1621n 0.740 1820n 0.740 1821n 1.100 2020n 1.100
++ 2021n 0.500 2220n 0.500 2221n 0.800 2420n 0.800 2421n 0.950 2620n 0.950 2621n 0.500
++ 2820n 0.500 2821n 0.500 3020n 0.500 3021n 1.070 3220n 1.070 3221n 0.500 3420n 0.500
++ 3421n 1.100 3620n 1.100 3621n 0.800 3820n 0.800 3821n 0.650)
 vinn innsrc 0 pwl(0n 0.500 20n 0.500 21n 1.100 120n 1.100 121n 0.500 220n 0.500 221n 1.100 320n 1.100
 + 321n 0.500 420n 0.500 421n 1.100 520n 1.100 521n 0.500 620n 0.500 621n 1.100 720n 1.100
 + 721n 0.500 820n 0.500 821n 1.100 920n 1.100 921n 0.500 1020n 0.500 1021n 1.100 1120n 1.100
 + 1121n 0.500 1220n 0.500 1221n 1.100 1320n 1.100 1321n 0.500 1420n 0.500 1421n 1.100
-+ 1520n 1.100 1521n 0.500 1620n 0.500 1621n 0.860 1920n 0.860 1921n 0.500 2220n 0.500
-+ 2221n 1.100 2520n 1.100 2521n 0.800 2820n 0.800 2821n 0.650 3120n 0.650 3121n 1.100
-+ 3420n 1.100 3421n 1.100 3720n 1.100 3721n 0.530 4020n 0.530 4021n 1.100 4320n 1.100
-+ 4321n 0.500 4620n 0.500 4621n 0.800 4920n 0.800 4921n 0.950)
++ 1520n 1.100 1521n 0.500 1620n 0.500 1621n 0.860 1820n 0.860 1821n 0.500 2020n 0.500
++ 2021n 1.100 2220n 1.100 2221n 0.800 2420n 0.800 2421n 0.650 2620n 0.650 2621n 1.100
++ 2820n 1.100 2821n 1.100 3020n 1.100 3021n 0.530 3220n 0.530 3221n 1.100 3420n 1.100
++ 3421n 0.500 3620n 0.500 3621n 0.800 3820n 0.800 3821n 0.950)
 vy1 y1src 0 pwl(0n 0 60n 0 61n {vdd} 160n {vdd} 161n 0 260n 0 261n {vdd} 360n {vdd} 361n 0 460n 0
 + 461n {vdd} 560n {vdd} 561n 0 660n 0 661n {vdd} 760n {vdd} 761n 0 860n 0 861n {vdd}
 + 960n {vdd} 961n 0 1060n 0 1061n {vdd} 1160n {vdd} 1161n 0 1260n 0 1261n {vdd} 1360n {vdd}
-+ 1361n 0 1460n 0 1461n {vdd} 1560n {vdd} 1561n 0 1860n 0 1861n 0 2160n 0 2161n 0 2460n 0
-+ 2461n {vdd} 2760n {vdd} 2761n {vdd} 3060n {vdd} 3061n {vdd} 3360n {vdd} 3361n {vdd}
-+ 3660n {vdd} 3661n {vdd} 3960n {vdd} 3961n {vdd} 4260n {vdd} 4261n {vdd} 4560n {vdd} 4561n 0
-+ 4860n 0 4861n 0 5160n 0 5161n 0)
++ 1361n 0 1460n 0 1461n {vdd} 1560n {vdd} 1561n 0 1760n 0 1761n 0 1960n 0 1961n 0 2160n 0
++ 2161n {vdd} 2360n {vdd} 2361n {vdd} 2560n {vdd} 2561n {vdd} 2760n {vdd} 2761n {vdd}
++ 2960n {vdd} 2961n {vdd} 3160n {vdd} 3161n {vdd} 3360n {vdd} 3361n {vdd} 3560n {vdd} 3561n 0
++ 3760n 0 3761n 0 3960n 0 3961n 0)
 vy1b y1bsrc 0 pwl(0n {vdd} 60n {vdd} 61n 0 160n 0 161n {vdd} 260n {vdd} 261n 0 360n 0 361n {vdd} 460n {vdd}
 + 461n 0 560n 0 561n {vdd} 660n {vdd} 661n 0 760n 0 761n {vdd} 860n {vdd} 861n 0 960n 0
 + 961n {vdd} 1060n {vdd} 1061n 0 1160n 0 1161n {vdd} 1260n {vdd} 1261n 0 1360n 0 1361n {vdd}
-+ 1460n {vdd} 1461n 0 1560n 0 1561n {vdd} 1860n {vdd} 1861n {vdd} 2160n {vdd} 2161n {vdd}
-+ 2460n {vdd} 2461n 0 2760n 0 2761n 0 3060n 0 3061n 0 3360n 0 3361n 0 3660n 0 3661n 0 3960n 0
-+ 3961n 0 4260n 0 4261n 0 4560n 0 4561n {vdd} 4860n {vdd} 4861n {vdd} 5160n {vdd} 5161n {vdd})
++ 1460n {vdd} 1461n 0 1560n 0 1561n {vdd} 1760n {vdd} 1761n {vdd} 1960n {vdd} 1961n {vdd}
++ 2160n {vdd} 2161n 0 2360n 0 2361n 0 2560n 0 2561n 0 2760n 0 2761n 0 2960n 0 2961n 0 3160n 0
++ 3161n 0 3360n 0 3361n 0 3560n 0 3561n {vdd} 3760n {vdd} 3761n {vdd} 3960n {vdd} 3961n {vdd})
 rinp inpsrc inp 100
 rinn innsrc inn 100
 ry1 y1src y1 100
@@ -103,7 +103,7 @@ xlgn ltopn p2 vicm vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 ad=0.58 as=0.58 pd
 
 .control
 save v(outp) v(outn) v(p2) v(p2d) v(vdd)
-tran 0.1n 5550n 0 0.25n
+tran 0.1n 4250n 0 0.25n
 let half = v(vdd)[0]/2
 let edge = v(vdd)[0]*0.9
 let vout = v(outp) - v(outn)
@@ -119,7 +119,7 @@ meas tran v40_1 find vout at=$&t_40_1
 meas tran vfinal_1 find vout at=$&t_final_1
 meas tran vstart_1 find vout at=$&t_window_1
 meas tran before_1 avg vout from=1580n to=1598n
-meas tran after_1 avg vout from=1880n to=1898n
+meas tran after_1 avg vout from=1780n to=1798n
 let ideal_1_v = 0.3000
 let transfer_1_pct = ((after_1 - before_1)/ideal_1_v - 1)*100
 let level_1_v = after_1
@@ -127,14 +127,14 @@ let settle_1_pct = abs(v40_1 - vfinal_1)/abs(vfinal_1 - vstart_1)*100
 let window_1_ns = (t_final_1 - t_window_1)*1e9
 print ideal_1_v transfer_1_pct level_1_v settle_1_pct
 * step 2: ideal +0.300 V
-meas tran t_window_2 when v(p2d)=$&half rise=1 from=2200n
-meas tran t_final_2 when v(p2)=$&edge fall=1 from=2210n
+meas tran t_window_2 when v(p2d)=$&half rise=1 from=2000n
+meas tran t_final_2 when v(p2)=$&edge fall=1 from=2010n
 let t_40_2 = t_window_2 + 40n
 meas tran v40_2 find vout at=$&t_40_2
 meas tran vfinal_2 find vout at=$&t_final_2
 meas tran vstart_2 find vout at=$&t_window_2
-meas tran before_2 avg vout from=2180n to=2198n
-meas tran after_2 avg vout from=2480n to=2498n
+meas tran before_2 avg vout from=1980n to=1998n
+meas tran after_2 avg vout from=2180n to=2198n
 let ideal_2_v = 0.3000
 let transfer_2_pct = ((after_2 - before_2)/ideal_2_v - 1)*100
 let level_2_v = after_2
@@ -142,14 +142,14 @@ let settle_2_pct = abs(v40_2 - vfinal_2)/abs(vfinal_2 - vstart_2)*100
 let window_2_ns = (t_final_2 - t_window_2)*1e9
 print ideal_2_v transfer_2_pct level_2_v settle_2_pct
 * step 3: ideal -0.300 V
-meas tran t_window_3 when v(p2d)=$&half rise=1 from=2500n
-meas tran t_final_3 when v(p2)=$&edge fall=1 from=2510n
+meas tran t_window_3 when v(p2d)=$&half rise=1 from=2200n
+meas tran t_final_3 when v(p2)=$&edge fall=1 from=2210n
 let t_40_3 = t_window_3 + 40n
 meas tran v40_3 find vout at=$&t_40_3
 meas tran vfinal_3 find vout at=$&t_final_3
 meas tran vstart_3 find vout at=$&t_window_3
-meas tran before_3 avg vout from=2480n to=2498n
-meas tran after_3 avg vout from=2780n to=2798n
+meas tran before_3 avg vout from=2180n to=2198n
+meas tran after_3 avg vout from=2380n to=2398n
 let ideal_3_v = -0.3000
 let transfer_3_pct = ((after_3 - before_3)/ideal_3_v - 1)*100
 let level_3_v = after_3
@@ -157,14 +157,14 @@ let settle_3_pct = abs(v40_3 - vfinal_3)/abs(vfinal_3 - vstart_3)*100
 let window_3_ns = (t_final_3 - t_window_3)*1e9
 print ideal_3_v transfer_3_pct level_3_v settle_3_pct
 * step 4: ideal -0.150 V
-meas tran t_window_4 when v(p2d)=$&half rise=1 from=2800n
-meas tran t_final_4 when v(p2)=$&edge fall=1 from=2810n
+meas tran t_window_4 when v(p2d)=$&half rise=1 from=2400n
+meas tran t_final_4 when v(p2)=$&edge fall=1 from=2410n
 let t_40_4 = t_window_4 + 40n
 meas tran v40_4 find vout at=$&t_40_4
 meas tran vfinal_4 find vout at=$&t_final_4
 meas tran vstart_4 find vout at=$&t_window_4
-meas tran before_4 avg vout from=2780n to=2798n
-meas tran after_4 avg vout from=3080n to=3098n
+meas tran before_4 avg vout from=2380n to=2398n
+meas tran after_4 avg vout from=2580n to=2598n
 let ideal_4_v = -0.1500
 let transfer_4_pct = ((after_4 - before_4)/ideal_4_v - 1)*100
 let level_4_v = after_4
@@ -172,14 +172,14 @@ let settle_4_pct = abs(v40_4 - vfinal_4)/abs(vfinal_4 - vstart_4)*100
 let window_4_ns = (t_final_4 - t_window_4)*1e9
 print ideal_4_v transfer_4_pct level_4_v settle_4_pct
 * step 5: ideal -0.075 V
-meas tran t_window_5 when v(p2d)=$&half rise=1 from=3100n
-meas tran t_final_5 when v(p2)=$&edge fall=1 from=3110n
+meas tran t_window_5 when v(p2d)=$&half rise=1 from=2600n
+meas tran t_final_5 when v(p2)=$&edge fall=1 from=2610n
 let t_40_5 = t_window_5 + 40n
 meas tran v40_5 find vout at=$&t_40_5
 meas tran vfinal_5 find vout at=$&t_final_5
 meas tran vstart_5 find vout at=$&t_window_5
-meas tran before_5 avg vout from=3080n to=3098n
-meas tran after_5 avg vout from=3380n to=3398n
+meas tran before_5 avg vout from=2580n to=2598n
+meas tran after_5 avg vout from=2780n to=2798n
 let ideal_5_v = -0.0750
 let transfer_5_pct = ((after_5 - before_5)/ideal_5_v - 1)*100
 let level_5_v = after_5
@@ -187,14 +187,14 @@ let settle_5_pct = abs(v40_5 - vfinal_5)/abs(vfinal_5 - vstart_5)*100
 let window_5_ns = (t_final_5 - t_window_5)*1e9
 print ideal_5_v transfer_5_pct level_5_v settle_5_pct
 * step 6: ideal -0.300 V
-meas tran t_window_6 when v(p2d)=$&half rise=1 from=4300n
-meas tran t_final_6 when v(p2)=$&edge fall=1 from=4310n
+meas tran t_window_6 when v(p2d)=$&half rise=1 from=3400n
+meas tran t_final_6 when v(p2)=$&edge fall=1 from=3410n
 let t_40_6 = t_window_6 + 40n
 meas tran v40_6 find vout at=$&t_40_6
 meas tran vfinal_6 find vout at=$&t_final_6
 meas tran vstart_6 find vout at=$&t_window_6
-meas tran before_6 avg vout from=4280n to=4298n
-meas tran after_6 avg vout from=4580n to=4598n
+meas tran before_6 avg vout from=3380n to=3398n
+meas tran after_6 avg vout from=3580n to=3598n
 let ideal_6_v = -0.3000
 let transfer_6_pct = ((after_6 - before_6)/ideal_6_v - 1)*100
 let level_6_v = after_6
@@ -202,14 +202,14 @@ let settle_6_pct = abs(v40_6 - vfinal_6)/abs(vfinal_6 - vstart_6)*100
 let window_6_ns = (t_final_6 - t_window_6)*1e9
 print ideal_6_v transfer_6_pct level_6_v settle_6_pct
 * step 7: ideal +0.300 V
-meas tran t_window_7 when v(p2d)=$&half rise=1 from=4600n
-meas tran t_final_7 when v(p2)=$&edge fall=1 from=4610n
+meas tran t_window_7 when v(p2d)=$&half rise=1 from=3600n
+meas tran t_final_7 when v(p2)=$&edge fall=1 from=3610n
 let t_40_7 = t_window_7 + 40n
 meas tran v40_7 find vout at=$&t_40_7
 meas tran vfinal_7 find vout at=$&t_final_7
 meas tran vstart_7 find vout at=$&t_window_7
-meas tran before_7 avg vout from=4580n to=4598n
-meas tran after_7 avg vout from=4880n to=4898n
+meas tran before_7 avg vout from=3580n to=3598n
+meas tran after_7 avg vout from=3780n to=3798n
 let ideal_7_v = 0.3000
 let transfer_7_pct = ((after_7 - before_7)/ideal_7_v - 1)*100
 let level_7_v = after_7
@@ -217,14 +217,14 @@ let settle_7_pct = abs(v40_7 - vfinal_7)/abs(vfinal_7 - vstart_7)*100
 let window_7_ns = (t_final_7 - t_window_7)*1e9
 print ideal_7_v transfer_7_pct level_7_v settle_7_pct
 * step 8: ideal +0.150 V
-meas tran t_window_8 when v(p2d)=$&half rise=1 from=4900n
-meas tran t_final_8 when v(p2)=$&edge fall=1 from=4910n
+meas tran t_window_8 when v(p2d)=$&half rise=1 from=3800n
+meas tran t_final_8 when v(p2)=$&edge fall=1 from=3810n
 let t_40_8 = t_window_8 + 40n
 meas tran v40_8 find vout at=$&t_40_8
 meas tran vfinal_8 find vout at=$&t_final_8
 meas tran vstart_8 find vout at=$&t_window_8
-meas tran before_8 avg vout from=4880n to=4898n
-meas tran after_8 avg vout from=5180n to=5198n
+meas tran before_8 avg vout from=3780n to=3798n
+meas tran after_8 avg vout from=3980n to=3998n
 let ideal_8_v = 0.1500
 let transfer_8_pct = ((after_8 - before_8)/ideal_8_v - 1)*100
 let level_8_v = after_8
@@ -232,21 +232,20 @@ let settle_8_pct = abs(v40_8 - vfinal_8)/abs(vfinal_8 - vstart_8)*100
 let window_8_ns = (t_final_8 - t_window_8)*1e9
 print ideal_8_v transfer_8_pct level_8_v settle_8_pct
 * step 9: ideal +0.075 V
-meas tran t_window_9 when v(p2d)=$&half rise=1 from=5200n
-meas tran t_final_9 when v(p2)=$&edge fall=1 from=5210n
+meas tran t_window_9 when v(p2d)=$&half rise=1 from=4000n
+meas tran t_final_9 when v(p2)=$&edge fall=1 from=4010n
 let t_40_9 = t_window_9 + 40n
 meas tran v40_9 find vout at=$&t_40_9
 meas tran vfinal_9 find vout at=$&t_final_9
 meas tran vstart_9 find vout at=$&t_window_9
-meas tran before_9 avg vout from=5180n to=5198n
-meas tran after_9 avg vout from=5530n to=5548n
+meas tran before_9 avg vout from=3980n to=3998n
+meas tran after_9 avg vout from=4230n to=4248n
 let ideal_9_v = 0.0750
 let transfer_9_pct = ((after_9 - before_9)/ideal_9_v - 1)*100
 let level_9_v = after_9
 let settle_9_pct = abs(v40_9 - vfinal_9)/abs(vfinal_9 - vstart_9)*100
 let window_9_ns = (t_final_9 - t_window_9)*1e9
 print ideal_9_v transfer_9_pct level_9_v settle_9_pct
-
 * full-scale steps 1, 2, 3, 6 and 7
 let settle_err_pct = max(max(max(settle_1_pct, settle_2_pct), max(settle_3_pct, settle_6_pct)), settle_7_pct)
 let window_ns = min(min(min(window_1_ns, window_2_ns), min(window_3_ns, window_6_ns)), window_7_ns)

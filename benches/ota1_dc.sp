@@ -18,15 +18,15 @@ rp2b p2bs p2b 100
 rp1 p1s p1 100
 rp1b p1bs p1b 100
 
-* output targets, 1.2 us each from 2 us: pairs 20 mV apart centred on 0, +0.36, +0.72, -0.36 and -0.72 V
-vstep stair 0 pwl(0 -0.01 3.2u -0.01 3.21u 0.01 4.4u 0.01 4.41u 0.35 5.6u 0.35 5.61u 0.37
-+ 6.8u 0.37 6.81u 0.71 8.0u 0.71 8.01u 0.73 9.2u 0.73 9.21u -0.35 10.4u -0.35 10.41u -0.37
-+ 11.6u -0.37 11.61u -0.71 12.8u -0.71 12.81u -0.73 14.0u -0.73)
+* output targets, 0.8 us each from 2 us: pairs 20 mV apart centred on 0, +0.36, +0.72, -0.36 and -0.72 V
+vstep stair 0 pwl(0 -0.01 2.8u -0.01 2.81u 0.01 3.6u 0.01 3.61u 0.35 4.4u 0.35 4.41u 0.37 5.2u 0.37
++ 5.21u 0.71 6u 0.71 6.01u 0.73 6.8u 0.73 6.81u -0.35 7.6u -0.35 7.61u -0.37 8.4u -0.37
++ 8.41u -0.71 9.2u -0.71 9.21u -0.73 10u -0.73)
 
 * Servo the output onto each target: the offset and finite gain would otherwise move
 * the segment centres off the swing limit. corr integrates the output error with a
-* 0.15 us time constant and trims the drive; the input-output slope is unaffected.
-bcorr 0 corr i=6.7e6*(v(outp)-v(outn)-v(stair))*(time>2u)
+* 50 ns time constant and trims the drive; the input-output slope is unaffected.
+bcorr 0 corr i=2e7*(v(outp)-v(outn)-v(stair))*(time>2u)
 ccorr corr 0 1
 rcorr corr 0 1e12
 
@@ -70,32 +70,32 @@ save v(vdd) v(inp) v(inn) v(outp) v(outn) i(vddota)
 + v(xota1.tail) v(xota1.foldp) v(xota1.foldn) v(xota1.srcp) v(xota1.srcn)
 + @m.xbias.xmnd.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xmpd.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xbias.xmncd.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xmpcd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-tran 0.1n 14u
+tran 0.1n 10u 0 0.25n
 
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 
-* settle 0.8 us into each level, then average four whole cycles
-meas tran out_a0 avg vout from=2.8u to=3.2u
-meas tran in_a0 avg vin from=2.8u to=3.2u
-meas tran out_b0 avg vout from=4.0u to=4.4u
-meas tran in_b0 avg vin from=4.0u to=4.4u
-meas tran out_a1 avg vout from=5.2u to=5.6u
-meas tran in_a1 avg vin from=5.2u to=5.6u
-meas tran out_b1 avg vout from=6.4u to=6.8u
-meas tran in_b1 avg vin from=6.4u to=6.8u
-meas tran out_a2 avg vout from=7.6u to=8.0u
-meas tran in_a2 avg vin from=7.6u to=8.0u
-meas tran out_b2 avg vout from=8.8u to=9.2u
-meas tran in_b2 avg vin from=8.8u to=9.2u
-meas tran out_a3 avg vout from=10.0u to=10.4u
-meas tran in_a3 avg vin from=10.0u to=10.4u
-meas tran out_b3 avg vout from=11.2u to=11.6u
-meas tran in_b3 avg vin from=11.2u to=11.6u
-meas tran out_a4 avg vout from=12.4u to=12.8u
-meas tran in_a4 avg vin from=12.4u to=12.8u
-meas tran out_b4 avg vout from=13.6u to=14.0u
-meas tran in_b4 avg vin from=13.6u to=14.0u
+* settle 0.4 us into each level, then average four whole cycles
+meas tran out_a0 avg vout from=2.4u to=2.8u
+meas tran in_a0 avg vin from=2.4u to=2.8u
+meas tran out_b0 avg vout from=3.2u to=3.6u
+meas tran in_b0 avg vin from=3.2u to=3.6u
+meas tran out_a1 avg vout from=4u to=4.4u
+meas tran in_a1 avg vin from=4u to=4.4u
+meas tran out_b1 avg vout from=4.8u to=5.2u
+meas tran in_b1 avg vin from=4.8u to=5.2u
+meas tran out_a2 avg vout from=5.6u to=6u
+meas tran in_a2 avg vin from=5.6u to=6u
+meas tran out_b2 avg vout from=6.4u to=6.8u
+meas tran in_b2 avg vin from=6.4u to=6.8u
+meas tran out_a3 avg vout from=7.2u to=7.6u
+meas tran in_a3 avg vin from=7.2u to=7.6u
+meas tran out_b3 avg vout from=8u to=8.4u
+meas tran in_b3 avg vin from=8u to=8.4u
+meas tran out_a4 avg vout from=8.8u to=9.2u
+meas tran in_a4 avg vin from=8.8u to=9.2u
+meas tran out_b4 avg vout from=9.6u to=10u
+meas tran in_b4 avg vin from=9.6u to=10u
 
 * slope and centre of each segment
 let gain_mid = (out_b0 - out_a0)/(in_b0 - in_a0)
@@ -152,33 +152,33 @@ let m_casnp = v(outp) - v(xota1.foldp) - ncascode_vdsat
 let m_casnn = v(outn) - v(xota1.foldn) - ncascode_vdsat
 let m_caspp = v(xota1.srcp) - v(outp) - pcascode_vdsat
 let m_caspn = v(xota1.srcn) - v(outn) - pcascode_vdsat
-meas tran h_tail_mid avg m_tail from=4.0u to=4.4u
-meas tran h_tail_pos avg m_tail from=8.8u to=9.2u
-meas tran h_tail_neg avg m_tail from=13.6u to=14.0u
-meas tran h_sinkp_mid avg m_sinkp from=4.0u to=4.4u
-meas tran h_sinkp_pos avg m_sinkp from=8.8u to=9.2u
-meas tran h_sinkp_neg avg m_sinkp from=13.6u to=14.0u
-meas tran h_sinkn_mid avg m_sinkn from=4.0u to=4.4u
-meas tran h_sinkn_pos avg m_sinkn from=8.8u to=9.2u
-meas tran h_sinkn_neg avg m_sinkn from=13.6u to=14.0u
-meas tran h_srcp_mid avg m_srcp from=4.0u to=4.4u
-meas tran h_srcp_pos avg m_srcp from=8.8u to=9.2u
-meas tran h_srcp_neg avg m_srcp from=13.6u to=14.0u
-meas tran h_srcn_mid avg m_srcn from=4.0u to=4.4u
-meas tran h_srcn_pos avg m_srcn from=8.8u to=9.2u
-meas tran h_srcn_neg avg m_srcn from=13.6u to=14.0u
-meas tran h_casnp_mid avg m_casnp from=4.0u to=4.4u
-meas tran h_casnp_pos avg m_casnp from=8.8u to=9.2u
-meas tran h_casnp_neg avg m_casnp from=13.6u to=14.0u
-meas tran h_casnn_mid avg m_casnn from=4.0u to=4.4u
-meas tran h_casnn_pos avg m_casnn from=8.8u to=9.2u
-meas tran h_casnn_neg avg m_casnn from=13.6u to=14.0u
-meas tran h_caspp_mid avg m_caspp from=4.0u to=4.4u
-meas tran h_caspp_pos avg m_caspp from=8.8u to=9.2u
-meas tran h_caspp_neg avg m_caspp from=13.6u to=14.0u
-meas tran h_caspn_mid avg m_caspn from=4.0u to=4.4u
-meas tran h_caspn_pos avg m_caspn from=8.8u to=9.2u
-meas tran h_caspn_neg avg m_caspn from=13.6u to=14.0u
+meas tran h_tail_mid avg m_tail from=3.2u to=3.6u
+meas tran h_tail_pos avg m_tail from=6.4u to=6.8u
+meas tran h_tail_neg avg m_tail from=9.6u to=10u
+meas tran h_sinkp_mid avg m_sinkp from=3.2u to=3.6u
+meas tran h_sinkp_pos avg m_sinkp from=6.4u to=6.8u
+meas tran h_sinkp_neg avg m_sinkp from=9.6u to=10u
+meas tran h_sinkn_mid avg m_sinkn from=3.2u to=3.6u
+meas tran h_sinkn_pos avg m_sinkn from=6.4u to=6.8u
+meas tran h_sinkn_neg avg m_sinkn from=9.6u to=10u
+meas tran h_srcp_mid avg m_srcp from=3.2u to=3.6u
+meas tran h_srcp_pos avg m_srcp from=6.4u to=6.8u
+meas tran h_srcp_neg avg m_srcp from=9.6u to=10u
+meas tran h_srcn_mid avg m_srcn from=3.2u to=3.6u
+meas tran h_srcn_pos avg m_srcn from=6.4u to=6.8u
+meas tran h_srcn_neg avg m_srcn from=9.6u to=10u
+meas tran h_casnp_mid avg m_casnp from=3.2u to=3.6u
+meas tran h_casnp_pos avg m_casnp from=6.4u to=6.8u
+meas tran h_casnp_neg avg m_casnp from=9.6u to=10u
+meas tran h_casnn_mid avg m_casnn from=3.2u to=3.6u
+meas tran h_casnn_pos avg m_casnn from=6.4u to=6.8u
+meas tran h_casnn_neg avg m_casnn from=9.6u to=10u
+meas tran h_caspp_mid avg m_caspp from=3.2u to=3.6u
+meas tran h_caspp_pos avg m_caspp from=6.4u to=6.8u
+meas tran h_caspp_neg avg m_caspp from=9.6u to=10u
+meas tran h_caspn_mid avg m_caspn from=3.2u to=3.6u
+meas tran h_caspn_pos avg m_caspn from=6.4u to=6.8u
+meas tran h_caspn_neg avg m_caspn from=9.6u to=10u
 let margins = vector(15)
 let margins[0] = h_tail_mid
 let margins[1] = h_tail_pos
@@ -214,7 +214,7 @@ let tail_headroom_v = h_tail_mid
 print tail_headroom_v headroom_min_v cascode_headroom_min_v
 
 * idle supply power of the OTA alone
-meas tran iota avg i(vddota) from=4.0u to=4.4u
+meas tran iota avg i(vddota) from=3.2u to=3.6u
 let power_mw = -iota*v(vdd)[0]*1e3
 print power_mw
 .endc

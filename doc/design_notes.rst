@@ -74,3 +74,31 @@ ngspice's continuous phase started 360 degrees off for the common-mode loops, so
 Modulator run time
 ------------------
 The 200-cycle modulator run, with a 0.5 ns maximum step and the logic through d_cosim, took 387 s and 398 s at tt (two input polarities), 347 s at ss_hot, 404 s at ss_cold and 440 s at ff_cold, each on one thread with five runs sharing eight cores, in the sign-off run of 22 December 2026. Every corner stays inside the 10 minutes that the plan allows a run.
+
+OTA1 gain at the swing limits
+-----------------------------
+Read over 20 mV segments centred on +-0.72 V, the first-cut OTA1 gave 47.98 dB at fs_hot, against 48.9 dB over the old 0.66 to 0.73 V segment (signoff sim of ota1_dc, schematic). At the 0.44 V and 1.16 V outputs the NMOS and PMOS cascodes kept only 6 to 46 mV above vdsat, so their output resistance collapsed there. The PMOS cascodes of every OTA moved to L = 1 um with the bias replicas at the same length and density, the CMFB sampling capacitors went from 75 fF to 25 fF, the cascodes were widened to 0.91 uA/um (NMOS) and 0.12 uA/um (PMOS) with their replicas, and the vbn unit to W = 7 um so that the sinks need less VDS. The two triode devices of the bias generator then split each 0.44 V of headroom between the current source and its cascode, so that the sources keep 0.1 V over vdsat at ss_cold and ff_cold while the cascodes keep the most at fs_hot. A lower branch current of 30 uA raised the gain but doubled the settling error of the first integrator (0.125 % at ss_hot), because the cascodes' lower gm moved the folding-node pole down. The branch is back at 40 uA, and the input pair went from L = 0.75 um to L = 1 um (W = 136 um) for folding-node resistance instead. Schematic figures of the final sizing, each from one signoff sim at each corner: 53.89 dB (fs_hot) to 61.17 dB (ff_cold), least current-source headroom 0.1002 V (ff_cold), settling 0.084 % (ss_cold).
+
+Segment centres and the OTA offset
+----------------------------------
+A staircase of output levels driven open-loop lands wherever the OTA's offset and finite gain put it, so under mismatch a segment centre would fall more than 5 mV from the swing limit. ota1_dc now trims the bottom-plate drive with a slow servo (0.15 us) that integrates the output error, so every segment lands on its target. The slope between the settled levels is the OTA's own, whatever the trim.
+
+Switched next-stage load in the gain bench
+------------------------------------------
+With the second integrator's sampling network switched at the OTA1 output, cycle averages of the virtual ground gave 40 dB at fs_hot, because each phase 1 draws the load's charge and the recovery transient is averaged in. The capacitors settle long before the second integrator samples, so the gain bench hangs them on as fixed capacitance. The OTA's own switched CMFB stays clocked, and its recovery is counted in the gain.
+
+Headroom probes on the extracted OTA
+------------------------------------
+Extraction renumbers the drawn devices, so probes of @m.xota1.xmsinkp[vdsat] voided the ota1_dc run on the extracted netlist. The bench now takes VDS from the OTA's nodes and vdsat from the bias generator's replicas, which have the density and length of the devices they set. The two methods agreed within 5 mV on the schematic (0.1064 V against 0.1061 V at ss_cold).
+
+Modulator tolerance
+-------------------
+The 200-cycle modulator run at tt was repeated with reltol = 1e-4 (scratch runs of 22 December 2026, first integrator as schematic). Every figure agreed with the default-tolerance run: conversion error 0.000 and 0.012 % FS at +0.5 and -0.5 FS, start-up 28 cycles, largest step error 0.162 against 0.166 % of Vr, power 1.1277 mW, capture margin 45.2 against 44.9 ns. The tighter run took 14 minutes against 7.5, so the bench keeps the default tolerance.
+
+Switched CMFB plates in the drawn OTA
+------------------------------------
+The first drawing of OTA1 gave 51.92 dB at fs_hot and 57.16 dB at ss_cold against 54.03 and 61.03 dB on the schematic (signoff sim of ota1_dc, extracted and schematic). The top plates of the CMFB sampling capacitors, which switch between vcm and the outputs every cycle, carried about 60 fF of wiring each, so each output saw an 85 fF switched capacitor instead of 25 fF. The switches now sit in their own rows right above their capacitors, with plate leads of about 11 um that reach no track or spine, and a supply or bias spine runs between every output and every folding node. The wiring on those plates fell to 4.2 fF, and the extracted gain is 53.74 dB at fs_hot, 56.24 dB at ss_hot and 60.73 dB at ss_cold (signoff sim of ota1_dc on the extracted OTA).
+
+Reset of the OTA1 gain bench
+----------------------------
+With the charge-amplifier reset released at 1 us, the 25 fF CMFB had not yet brought the output common mode up from its start, and through Ci it dragged the input common mode to 0 V, so the gain read 36 dB. The bench keeps the reset for 2 us, and its output servo has a 50 ns time constant so that every level has settled before its 0.4 us average.

@@ -230,12 +230,15 @@ def draw_fet(sheet, one, x0, y0):
     return columns, pads
 
 
-def draw_row(sheet, fets, body, top, groups):
-    """A row of diffusions of one kind centred on x = 0, with its tap, well and both track groups."""
+def draw_row(sheet, fets, body, top, groups, local=()):
+    """A row of diffusions of one kind centred on x = 0, with its tap, well and both track groups.
+
+    Contact columns of a local net get no track. Neighbouring columns of such a net are joined by a
+    met1 bar at mid-height, and the row returns the bar's centre for the caller's own wiring."""
     kind, lvt = fets[0].kind, fets[0].lvt
     if any(one.kind != kind or one.lvt != lvt for one in fets):
         raise ValueError("a row holds one kind of device")
-    sd_nets = [net for one in fets for net in one.strips] + [body]
+    sd_nets = [net for one in fets for net in one.strips if net not in local] + [body]
     sd = Group(sd_nets, top)
     height = max(one.wf for one in fets)
     y0 = sd.bottom - 0.7 - height
@@ -273,22 +276,40 @@ def draw_row(sheet, fets, body, top, groups):
 
     # leads to the tracks
     for cx, net, low in columns:
-        sheet.box("met1", cx - 0.115, low, cx + 0.115, sd.y[net])
-        sd.add(net, cx, "via1")
+        if net not in local:
+            sheet.box("met1", cx - 0.115, low, cx + 0.115, sd.y[net])
+            sd.add(net, cx, "via1")
     for cx, net, _ in pads:
         sheet.box("met1", cx - 0.115, y0 - 0.26, cx + 0.115, gate.y[net])
         gate.add(net, cx, "via1")
     groups += [sd, gate]
-    return gate.bottom - ROW_GAP, (left, right)
+
+    # bars of the local nets
+    joints = {}
+    middle = y0 + min(one.wf for one in fets) / 2
+    for net in local:
+        places = [i for i, (_, name, _) in enumerate(columns) if name == net]
+        if not places:
+            continue
+        if any(columns[i][1] != net for i in range(places[0], places[-1] + 1)):
+            raise ValueError(f"the columns of {net} are not neighbours")
+        a, b = columns[places[0]][0], columns[places[-1]][0]
+        sheet.box("met1", a - 0.16, middle - 0.16, b + 0.16, middle + 0.16)
+        joints[net] = (grid((a + b) / 2), grid(middle))
+    return gate.bottom - ROW_GAP, (left, right), joints
 
 
-def finish(sheet, groups, ports, start):
+def finish(sheet, groups, ports, start, order=None):
     """Draw the tracks, spines at x >= start for nets in more than one group and the port labels, and return the ports left unlabelled."""
     count = {}
     for group in groups:
         for net in group.nets:
             count[net] = count.get(net, 0) + 1
     shared = symmetric([net for group in groups for net in group.nets if count[net] > 1])
+    if order is not None:
+        if sorted(order) != sorted(shared):
+            raise ValueError(f"spine order {order} does not hold the shared nets {shared}")
+        shared = list(order)
     spine = {net: grid(start + i * SPINE_PITCH) for i, net in enumerate(shared)}
     reach = {}
     for group in groups:
@@ -465,7 +486,7 @@ def int1_sc():
         fets = [fet(devices, name) for name in names]
         half = len(names) // 2
         fets = fets[:half] + [one.mirrored() for one in fets[half:]] if names[0] in ("xtpa", "xinpp") else fets
-        top, span = draw_row(sheet, fets, body_of(devices, names[0]), top, groups)
+        top, span, _ = draw_row(sheet, fets, body_of(devices, names[0]), top, groups)
         extent.append(span[1])
 
     # ports that no device here uses
@@ -484,6 +505,29 @@ def int1_sc():
 
 # Operational amplifier
 
+# Spines from left to right, a supply or a bias between each output and each fold node
+OTA_SPINES = ["srcp", "outp", "vdd", "foldp", "vbn", "tail", "vcm", "cmfb", "foldn", "vss", "outn", "srcn"]
+
+# Switches in facing pairs, the pair's shared plate between them, mirrored about the middle
+SWITCH_PAIRS = [("xmr0", "xms0"), ("xmr1", "xms1"), ("xms3", "xmr3"), ("xms2", "xmr2")]
+
+# Put a top plate's via3 this far above the plate, so that its met3 clears the 1.34 um that capm.11 keeps from other met3
+PLATE_RISE = 1.8
+LEAD_INSET = 0.6
+
+
+def facing(devices, first, second):
+    """Two one-finger devices side by side, turned so that the strips of their shared net face each other."""
+    a, b = fet(devices, first), fet(devices, second)
+    shared = set(a.strips) & set(b.strips)
+    if len(shared) != 1 or len(a.gates) != 1 or len(b.gates) != 1:
+        raise ValueError(f"{first} and {second} are not one-finger devices with one shared net")
+    net = shared.pop()
+    a = a if a.strips[-1] == net else a.mirrored()
+    b = b if b.strips[0] == net else b.mirrored()
+    return [a, b], net
+
+
 def ota1():
     path = ROOT / "spice" / "ota1.spice"
     devices = read_devices(path, "ota1")
@@ -493,11 +537,10 @@ def ota1():
     pair_units = 2 * math.ceil(devices["xmin1"][2]["w"] / WIDEST_FINGER / 4)
     plan = [
         (["xmsrcp", "xmtail", "xmsrcn"], "xmtail"),
-        (["xmr0p", "xmr1p", "xms0p", "xms1p", "xmcaspp", "xmcaspn", "xms3p", "xms2p", "xmr3p", "xmr2p"], "xmcaspp"),
+        (["xmcaspp", "xmcaspn"], "xmcaspp"),
         ("pair", "xmin1"),
         (["xmcasnp", "xmcasnn"], "xmcasnp"),
         (["xmcmp", "xmsinkp", "xmsinkn", "xmcmn"], "xmsinkp"),
-        (["xmr0n", "xmr1n", "xms0n", "xms1n", "xms3n", "xms2n", "xmr3n", "xmr2n"], "xmr0n"),
     ]
     top, extent = 0.0, []
     for names, owner in plan:
@@ -507,36 +550,67 @@ def ota1():
             fets = [fet(devices, name) for name in names]
             half = len(fets) // 2
             fets = fets[:half] + [one.mirrored() for one in fets[half:]]
-        top, span = draw_row(sheet, fets, body_of(devices, owner), top, groups)
+        top, span, _ = draw_row(sheet, fets, body_of(devices, owner), top, groups)
         extent.append(span)
 
-    # capacitors of the common-mode loop
-    caps = ["xccp", "xcsp", "xcsn", "xccn"]
-    widths = [devices[name][2]["w"] for name in caps]
-    span = sum(widths) + 3.0 * (len(caps) - 1)
-    x = grid(-span / 2)
-    height = max(devices[name][2]["l"] for name in caps)
-    y = grid(top - height)
-    nets = []
-    for name in caps:
-        nets += devices[name][0][:2]
-    bus = Group(nets, y - 4.0)
-    for index, name in enumerate(caps):
-        (top_net, bottom_net), (w, l) = devices[name][0][:2], (devices[name][2]["w"], devices[name][2]["l"])
-        if w < 2.6:
-            raise ValueError(f"{name} is too narrow for its two leads")
-        mim(sheet, x, y, w, l)
-        lower, upper = (x + 0.8, x + w - 0.8) if index < len(caps) // 2 else (x + w - 0.8, x + 0.8)
-        sheet.box("met3", lower - 0.3, bus.y[bottom_net] - 0.2, lower + 0.3, y)
-        bus.add(bottom_net, lower, "via2")
-        sheet.box("met4", upper - 0.3, y - 2.0, upper + 0.3, y + 0.5)
-        sheet.via3(upper, y - 1.8)
-        sheet.box("met3", upper - 0.25, bus.y[top_net] - 0.2, upper + 0.25, y - 1.8)
-        bus.add(top_net, upper, "via2")
-        x += w + 3.0
-    groups.append(bus)
-    start = max(max(right for _, right in extent), x) + 3.0
-    missing = finish(sheet, groups, ports, start)
+    # common-mode switches, p row over n row
+    # Keep the Cs plates off the tracks and spines. Each femtofarad on a top plate is switched
+    # between vcm and the output every cycle and loads the output as Cs itself does.
+    joints = {}
+    for kind in ("p", "n"):
+        fets, local = [], []
+        for first, second in SWITCH_PAIRS:
+            pair, net = facing(devices, first + kind, second + kind)
+            fets += pair
+            local.append(net)
+        top, span, joints[kind] = draw_row(sheet, fets, body_of(devices, "xmr0" + kind), top, groups, local)
+        extent.append(span)
+    tracks = groups[-2]
+    for found in joints.values():
+        for x, y in found.values():
+            sheet.via1(x, y)
+            sheet.via2(x, y)
+
+    # loop capacitors, Cs under its switches
+    cap_top = grid(top - 1.0)
+    rise = cap_top + PLATE_RISE
+    right = 0.0
+    for side, cc, cs in ((-1, "xccp", "xcsp"), (1, "xccn", "xcsn")):
+        (plate, base), sizes = devices[cs][0][:2], devices[cs][2]
+        w, l = sizes["w"], sizes["l"]
+        xs, xb = joints["n"][plate][0], joints["n"][base][0]
+        x = grid(xs - LEAD_INSET if side < 0 else xs + LEAD_INSET - w)
+        if not x <= xb <= x + w:
+            raise ValueError(f"{cs} is too narrow for the leads of its switches")
+        mim(sheet, x, cap_top - l, w, l)
+
+        # Run both plates straight up through the switch bars
+        sheet.box("met4", xs - 0.3, cap_top - 0.5, xs + 0.3, rise + 0.25)
+        sheet.via3(xs, rise)
+        for net, low in ((plate, rise), (base, cap_top)):
+            xn, _ = joints["n"][net]
+            xp, yp = joints["p"][net]
+            sheet.box("met3", xn - 0.2, low, xn + 0.2, yp + 0.2)
+            sheet.box("met3", min(xn, xp) - 0.2, yp - 0.2, max(xn, xp) + 0.2, yp + 0.2)
+
+        # Cc beyond, leads to the switch tracks
+        (top_net, bottom_net), sizes = devices[cc][0][:2], devices[cc][2]
+        w_cc, l_cc = sizes["w"], sizes["l"]
+        if w_cc < 2.6:
+            raise ValueError(f"{cc} is too narrow for its two leads")
+        x_cc = grid(x - 3.0 - w_cc if side < 0 else x + w + 3.0)
+        mim(sheet, x_cc, cap_top - l_cc, w_cc, l_cc)
+        outer, inner = (x_cc + 0.8, x_cc + w_cc - 0.8) if side < 0 else (x_cc + w_cc - 0.8, x_cc + 0.8)
+        sheet.box("met4", outer - 0.3, cap_top - 0.5, outer + 0.3, rise + 0.25)
+        sheet.via3(outer, rise)
+        sheet.box("met3", outer - 0.2, rise, outer + 0.2, tracks.y[top_net])
+        tracks.add(top_net, outer, "via2")
+        sheet.box("met3", inner - 0.3, cap_top, inner + 0.3, tracks.y[bottom_net])
+        tracks.add(bottom_net, inner, "via2")
+        right = max(right, x_cc + w_cc)
+
+    start = max(max(edge for _, edge in extent), right) + 3.0
+    missing = finish(sheet, groups, ports, start, OTA_SPINES)
     if missing:
         raise ValueError(f"ota1 ports not drawn: {missing}")
     return sheet

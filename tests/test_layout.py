@@ -114,3 +114,56 @@ def test_a_resized_netlist_redraws(tmp_path, monkeypatch):
         (x0, y0), (x1, y1) = polygon.bounding_box()
         sizes.add((round(x1 - x0, 3), round(y1 - y0, 3)))
     assert (10.0, 7.0) in sizes
+
+
+def test_switches_face_across_their_shared_plate():
+    devices = int1.read_devices(ROOT / "spice" / "ota1.spice", "ota1")
+    (first, second), net = int1.facing(devices, "xmr0n", "xms0n")
+    assert net == "sharep"
+    assert first.strips == ["vcm", "sharep"] and first.gates == ["p2"]
+    assert second.strips == ["sharep", "outp"] and second.gates == ["p1"]
+    with pytest.raises(ValueError):
+        int1.facing(devices, "xmr0n", "xmr3n")
+
+
+def test_columns_of_a_local_net_must_be_neighbours():
+    sheet = int1.Sheet("probe")
+    apart = int1.Fet("sky130_fd_pr__nfet_01v8", 0.42, 0.15, ["g", "g"], ["a", "b", "a"])
+    with pytest.raises(ValueError):
+        int1.draw_row(sheet, [apart], "vss", 0.0, [], local=["a"])
+    joined = int1.Fet("sky130_fd_pr__nfet_01v8", 0.42, 0.15, ["g"], ["a", "b"])
+    groups = []
+    _, _, joints = int1.draw_row(sheet, [joined, joined.mirrored()], "vss", 0.0, groups, local=["b"])
+    assert list(joints) == ["b"] and joints["b"][0] == pytest.approx(0.0, abs=int1.GRID)
+    assert all("b" not in group.nets for group in groups)
+
+
+def test_spine_order_must_hold_every_shared_net():
+    sheet = int1.Sheet("probe")
+    first, second = int1.Group(["a", "b"], 0.0), int1.Group(["a", "b"], -5.0)
+    for group in (first, second):
+        for net in group.nets:
+            group.add(net, 0.0, "via1")
+    with pytest.raises(ValueError):
+        int1.finish(sheet, [first, second], [], 3.0, ["a"])
+    assert int1.finish(sheet, [first, second], [], 3.0, ["b", "a"]) == []
+
+
+def test_switched_plates_stay_local_and_outputs_are_shielded(monkeypatch):
+    seen = {}
+    original = int1.finish
+
+    def spy(sheet, groups, ports, start, order=None):
+        seen["nets"] = {net for group in groups for net in group.nets}
+        seen["order"] = order
+        return original(sheet, groups, ports, start, order)
+
+    monkeypatch.setattr(int1, "finish", spy)
+    int1.ota1()
+    print(f"ota1 spines: {seen['order']}")
+    assert not seen["nets"] & {"sharep", "refp", "sharen", "refn"}
+    order = seen["order"]
+    for net in ("outp", "outn", "inp", "inn"):
+        if net in order:
+            i = order.index(net)
+            assert not {"foldp", "foldn", "cmfb"} & set(order[max(i - 1, 0):i + 2]), net
