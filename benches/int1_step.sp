@@ -76,11 +76,14 @@ ry1 y1src y1 100
 ry1b y1bsrc y1b 100
 
 * first integrator
-xota1 vgp vgn outp outn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b vdd vss ota1
+xota1 vgp vgn outp outn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b cm cm vdd vss ota1
 xint1 inp inn vrefp vrefn y1 y1b vicm vgn vgp outp outn p1 p1b p1d p1db p2 p2b p2d p2db vdd vss int1_sc
 
-* Short each Ci for the first 0.8 us, so that the steps start from a known level.
+* Short each Ci for the first 0.8 us, so that the steps start from a known level, and
+* hold the CMFB node at vbn, its settled level, meanwhile. The 25 fF CMFB takes about
+* seven cycles per time constant, and the start-up row of the modulator judges that.
 vrst rst 0 pwl(0 {vdd} 0.8u {vdd} 0.801u 0)
+xrstcm cm rst vbn vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrstp vgn rst outp vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrstn vgp rst outn vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

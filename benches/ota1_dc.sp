@@ -52,9 +52,11 @@ vrstb rstb 0 pwl(0 0 2u 0 2.001u {vdd})
 xrstp inp rst vicm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrstn inn rst vicm vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrsop outp vcm rst rstb vdd vss tgate wn=1 wp=2
+* hold the CMFB node at vbn, its settled level, during the reset
+xrstcm cm rst vbn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrson outn vcm rst rstb vdd vss tgate wn=1 wp=2
 
-xota1 inp inn outp outn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b vddota vss ota1
+xota1 inp inn outp outn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b cm cm vddota vss ota1
 
 * next-stage sampling capacitance, 0.5 pF a side
 * Hang the next stage's sampling capacitors on as fixed capacitance. Switched, they

@@ -18,7 +18,7 @@ vlow low 0 0
 * integration phase, voltage injection
 ib_intv vdd ib_intv 10u
 xb_intv ib_intv vbn_intv vbnc_intv vbp_intv vbpc_intv vicm_intv vdd vss bias
-xo_intv xp_intv xn_intv outp_intv outn_intv vcm vbn_intv vbnc_intv vbp_intv vbpc_intv low high high low vdd vss ota1
+xo_intv xp_intv xn_intv outp_intv outn_intv vcm vbn_intv vbnc_intv vbp_intv vbpc_intv low high high low cm_intv cm_intv vdd vss ota1
 xn_intv vcm vcm vrefp vrefn high low vicm_intv yn_intv yp_intv outp_intv outn_intv low high low high high low high low vdd vss int1_sc
 vzp_intv xp_intv yp_intv dc 0 ac 0.5
 vzn_intv xn_intv yn_intv dc 0 ac -0.5
@@ -45,12 +45,12 @@ xptn_intv ltn_intv high vicm_intv vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=
 lcmp_intv yp_intv vicm_intv 1e6
 lcmn_intv yn_intv vicm_intv 1e6
 bcmfb_intv cmset_intv 0 v=v(vbn_intv)+(v(outp_intv)+v(outn_intv))/2-v(vcm)
-lcmfb_intv cmset_intv xo_intv.cmfb 1e6
+lcmfb_intv cmset_intv cm_intv 1e6
 
 * integration phase, current injection
 ib_inti vdd ib_inti 10u
 xb_inti ib_inti vbn_inti vbnc_inti vbp_inti vbpc_inti vicm_inti vdd vss bias
-xo_inti xp_inti xn_inti outp_inti outn_inti vcm vbn_inti vbnc_inti vbp_inti vbpc_inti low high high low vdd vss ota1
+xo_inti xp_inti xn_inti outp_inti outn_inti vcm vbn_inti vbnc_inti vbp_inti vbpc_inti low high high low cm_inti cm_inti vdd vss ota1
 xn_inti vcm vcm vrefp vrefn high low vicm_inti yn_inti yp_inti outp_inti outn_inti low high low high high low high low vdd vss int1_sc
 vzp_inti xp_inti yp_inti dc 0 
 vzn_inti xn_inti yn_inti dc 0 
@@ -79,12 +79,12 @@ xptn_inti ltn_inti high vicm_inti vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 ad=
 lcmp_inti yp_inti vicm_inti 1e6
 lcmn_inti yn_inti vicm_inti 1e6
 bcmfb_inti cmset_inti 0 v=v(vbn_inti)+(v(outp_inti)+v(outn_inti))/2-v(vcm)
-lcmfb_inti cmset_inti xo_inti.cmfb 1e6
+lcmfb_inti cmset_inti cm_inti 1e6
 
 * hold phase, voltage injection
 ib_holdv vdd ib_holdv 10u
 xb_holdv ib_holdv vbn_holdv vbnc_holdv vbp_holdv vbpc_holdv vicm_holdv vdd vss bias
-xo_holdv xp_holdv xn_holdv outp_holdv outn_holdv vcm vbn_holdv vbnc_holdv vbp_holdv vbpc_holdv high low low high vdd vss ota1
+xo_holdv xp_holdv xn_holdv outp_holdv outn_holdv vcm vbn_holdv vbnc_holdv vbp_holdv vbpc_holdv high low low high cm_holdv cm_holdv vdd vss ota1
 xn_holdv vcm vcm vrefp vrefn high low vicm_holdv yn_holdv yp_holdv outp_holdv outn_holdv high low high low low high low high vdd vss int1_sc
 vzp_holdv xp_holdv yp_holdv dc 0 ac 0.5
 vzn_holdv xn_holdv yn_holdv dc 0 ac -0.5
@@ -111,12 +111,12 @@ xptn_holdv ltn_holdv low vicm_holdv vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 a
 lcmp_holdv yp_holdv vicm_holdv 1e6
 lcmn_holdv yn_holdv vicm_holdv 1e6
 bcmfb_holdv cmset_holdv 0 v=v(vbn_holdv)+(v(outp_holdv)+v(outn_holdv))/2-v(vcm)
-lcmfb_holdv cmset_holdv xo_holdv.cmfb 1e6
+lcmfb_holdv cmset_holdv cm_holdv 1e6
 
 * hold phase, current injection
 ib_holdi vdd ib_holdi 10u
 xb_holdi ib_holdi vbn_holdi vbnc_holdi vbp_holdi vbpc_holdi vicm_holdi vdd vss bias
-xo_holdi xp_holdi xn_holdi outp_holdi outn_holdi vcm vbn_holdi vbnc_holdi vbp_holdi vbpc_holdi high low low high vdd vss ota1
+xo_holdi xp_holdi xn_holdi outp_holdi outn_holdi vcm vbn_holdi vbnc_holdi vbp_holdi vbpc_holdi high low low high cm_holdi cm_holdi vdd vss ota1
 xn_holdi vcm vcm vrefp vrefn high low vicm_holdi yn_holdi yp_holdi outp_holdi outn_holdi high low high low low high low high vdd vss int1_sc
 vzp_holdi xp_holdi yp_holdi dc 0 
 vzn_holdi xn_holdi yn_holdi dc 0 
@@ -145,7 +145,7 @@ xptn_holdi ltn_holdi low vicm_holdi vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1 a
 lcmp_holdi yp_holdi vicm_holdi 1e6
 lcmn_holdi yn_holdi vicm_holdi 1e6
 bcmfb_holdi cmset_holdi 0 v=v(vbn_holdi)+(v(outp_holdi)+v(outn_holdi))/2-v(vcm)
-lcmfb_holdi cmset_holdi xo_holdi.cmfb 1e6
+lcmfb_holdi cmset_holdi cm_holdi 1e6
 
 * start every output at vcm
 .nodeset v(outp_intv)=0.8 v(outp_inti)=0.8 v(outp_holdv)=0.8 v(outp_holdi)=0.8 v(outn_intv)=0.8 v(outn_inti)=0.8 v(outn_holdv)=0.8 v(outn_holdi)=0.8

@@ -1,5 +1,5 @@
 * First integrator OTA
-.subckt ota1 inp inn outp outn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b vdd vss
+.subckt ota1 inp inn outp outn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b cmfb cmsense vdd vss
 
 * input pair and tail
 * 200 uA: 20 fingers of the 10 uA vbp unit (W=13.5 L=0.5, gm/ID 14)
@@ -30,9 +30,11 @@ xmsrcp srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=54.0 L=0.5 nf=4 ad=7.83 as=11.
 xmsrcn srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=54.0 L=0.5 nf=4 ad=7.83 as=11.745 pd=55.16 ps=82.74
 
 * common-mode feedback capacitors
+* Cc and Cs sense on cmsense and the control sinks take cmfb. The two are joined
+* outside the cell, where a bench can open the common-mode loop.
 * Cc 150 fF a side, near the gate capacitance of the control sinks
-xccp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-xccn outn cmfb sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+xccp outp cmsense sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+xccn outn cmsense sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 * Cs 25 fF: switched at 10 MHz it loads each output with 4 MOhm, well above the
 * OTA's own output resistance, and still removes a seventh of the common-mode error a cycle
 xcsp sharep refp sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
@@ -52,10 +54,10 @@ xmr3p refn p2b vbn vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 
 * share Cs with Cc in phase 1
 xms0n sharep p1 outp vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms0p sharep p1b outp vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms1n refp p1 cmfb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms1p refp p1b cmfb vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms1n refp p1 cmsense vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms1p refp p1b cmsense vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms2n sharen p1 outn vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms2p sharen p1b outn vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms3n refn p1 cmfb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xms3p refn p1b cmfb vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms3n refn p1 cmsense vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms3p refn p1b cmsense vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ota1
