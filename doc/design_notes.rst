@@ -102,3 +102,11 @@ The first drawing of OTA1 gave 51.92 dB at fs_hot and 57.16 dB at ss_cold agains
 Reset of the OTA1 gain bench
 ----------------------------
 With the charge-amplifier reset released at 1 us, the 25 fF CMFB had not yet brought the output common mode up from its start, and through Ci it dragged the input common mode to 0 V, so the gain read 36 dB. The bench keeps the reset for 2 us, and its output servo has a 50 ns time constant so that every level has settled before its 0.4 us average.
+
+Bias lines kicked by the cascodes
+---------------------------------
+With the step that ends at +0.72 V, the first integrator slewed for about 20 ns and then crept towards its final value with a time constant of about 10 ns, leaving 0.100 % at 40 ns at ss_hot (signoff sim of int1_step, schematic, against 0.1 %). The output swing coupled through the gate-drain capacitance of the wide cascodes into vbpc and vbnc, which the bias generator drives from diode-connected devices at 10 uA. The bias cell now decouples vbp and vbpc to vdd and vbn and vbnc to vss with 2 pF each. The same step then settles to 0.018 %, and OTA1's gain at fs_hot reads 54.98 dB instead of 54.07 dB, since the cycle averages no longer carry the bias recovery.
+
+Common-mode loop of the drawn OTA1
+----------------------------------
+ota_loops opened the common-mode loops by moving each OTA's Cc devices, by name, into bench capacitors. Extraction renames the drawn OTA1's devices, so the deck stopped with "no such device". OTA1 now has two pins, cmsense (Cc and the CMFB share switches) and cmfb (the control sinks' gates), which every user joins. The bench opens the loop between them (86.8 degrees at ff_cold on the schematic).

@@ -27,6 +27,11 @@ TRACK_PITCH = 0.6
 SPINE_PITCH = 0.9
 ROW_GAP = 1.5
 
+# Taps, within reach of every diffusion under the 15 um of LU.2 and LU.3
+TAP_REACH = 14.5
+TAP_MIDDLE = 0.95
+STRIPE_GAP = 1.9
+
 # Capacitor array
 UNIT_GAP = 5.0
 MIM_VIA_SPACE = 0.8
@@ -137,11 +142,13 @@ class Fet:
                    self.gates[::-1], self.strips[::-1])
 
 
-def fet(devices, name):
-    """A device of the netlist, folded into fingers no wider than WIDEST_FINGER."""
+def fet(devices, name, fingers=None):
+    """A device of the netlist in the given number of fingers, or folded into fingers no wider than WIDEST_FINGER."""
     (drain, gate, source, body), model, sizes = devices[name][0][:4], devices[name][1], devices[name][2]
-    width, length = sizes["w"], sizes["l"]
-    count = max(int(sizes.get("nf", 1)), math.ceil(width / WIDEST_FINGER - 1e-9))
+    width, length, units = sizes["w"], sizes["l"], int(sizes.get("nf", 1))
+    if fingers is not None and units > 1 and fingers != units:
+        raise ValueError(f"{name} is a mirror of {units} units and keeps one unit a finger")
+    count = fingers or max(units, math.ceil(width / WIDEST_FINGER - 1e-9))
     strips = [source if i % 2 == 0 else drain for i in range(count + 1)]
     return Fet(model, width / count, length, [gate] * count, strips)
 
@@ -242,27 +249,35 @@ def draw_row(sheet, fets, body, top, groups, local=()):
     sd = Group(sd_nets, top)
     height = max(one.wf for one in fets)
     y0 = sd.bottom - 0.7 - height
-    span = sum(one.width for one in fets) + DEVICE_GAP * (len(fets) - 1)
+
+    # Stand each diffusion between tap stripes where the strip below is out of reach
+    striped = height + TAP_MIDDLE > TAP_REACH
+    gap = STRIPE_GAP if striped else DEVICE_GAP
+    span = sum(one.width for one in fets) + gap * (len(fets) - 1)
     x = grid(-span / 2)
     left = x
-    columns, pads = [], []
+    columns, pads, blocks = [], [], []
     for one in fets:
         found = draw_fet(sheet, one, x, y0)
         columns += found[0]
         pads += found[1]
-        x += one.width + DEVICE_GAP
-    right = x - DEVICE_GAP
+        blocks.append((x, x + one.width))
+        x += one.width + gap
+    right = x - gap
     gate = Group([net for _, net, _ in pads], y0 - 1.6)
+    if not striped:
+        blocks = [(left, right)]
 
     # implants, threshold and npc
     implant, other = ("psdm", "nsdm") if kind == "p" else ("nsdm", "psdm")
-    sheet.box(implant, left - 0.125, y0 - 0.125, right + 0.125, y0 + height + 0.125)
-    if lvt:
-        sheet.box("lvtn", left - 0.18, y0 - 0.18, right + 0.18, y0 + height + 0.18)
-    sheet.box("npc", left, y0 - 0.56, right, y0 - 0.19)
+    for a, b in blocks:
+        sheet.box(implant, a - 0.125, y0 - 0.125, b + 0.125, y0 + height + 0.125)
+        if lvt:
+            sheet.box("lvtn", a - 0.18, y0 - 0.18, b + 0.18, y0 + height + 0.18)
+        sheet.box("npc", a, y0 - 0.56, b, y0 - 0.19)
 
     # tap strip and its lead
-    tap_left, tap_right = left - 0.3, right + 1.0
+    tap_left, tap_right = (left - 1.1, right + 1.1) if striped else (left - 0.3, right + 1.0)
     sheet.box("tap", tap_left, y0 - 1.1, tap_right, y0 - 0.8)
     sheet.box(other, tap_left - 0.125, y0 - 1.225, tap_right + 0.125, y0 - 0.675)
     sheet.cuts("licon", tap_left + 0.12, y0 - 1.035, tap_right - 0.12, y0 - 0.865)
@@ -272,7 +287,18 @@ def draw_row(sheet, fets, body, top, groups, local=()):
     sheet.box("met1", lead - 0.115, y0 - 1.095, lead + 0.115, sd.y[body])
     sd.add(body, lead, "via1")
     if kind == "p":
-        sheet.box("nwell", left - 0.5, y0 - 1.28, tap_right + 0.18, y0 + height + 0.18)
+        sheet.box("nwell", min(left - 0.5, tap_left - 0.18), y0 - 1.28, tap_right + 0.18, y0 + height + 0.18)
+
+    # tap stripes, rising from the strip
+    if striped:
+        for a, b in blocks:
+            if (b - a) / 2 + TAP_MIDDLE > TAP_REACH:
+                raise ValueError(f"a diffusion {b - a:.2f} um wide is out of reach of its tap stripes")
+        for middle in [left - TAP_MIDDLE] + [b + TAP_MIDDLE for _, b in blocks]:
+            sheet.box("tap", middle - 0.15, y0 - 1.1, middle + 0.15, y0 + height)
+            sheet.box(other, middle - 0.275, y0 - 1.225, middle + 0.275, y0 + height + 0.125)
+            sheet.cuts("licon", middle - 0.085, y0 - 0.6, middle + 0.085, y0 + height - 0.12)
+            sheet.box("li", middle - 0.085, y0 - 1.035, middle + 0.085, y0 + height)
 
     # leads to the tracks
     for cx, net, low in columns:
@@ -506,7 +532,18 @@ def int1_sc():
 # Operational amplifier
 
 # Spines from left to right, a supply or a bias between each output and each fold node
-OTA_SPINES = ["srcp", "outp", "vdd", "foldp", "vbn", "tail", "vcm", "cmfb", "foldn", "vss", "outn", "srcn"]
+# Keep the common-mode sense beside quiet nets only. It is driven through Cc alone.
+OTA_SPINES = ["srcp", "outp", "vdd", "foldp", "vbn", "tail", "cmsense", "vcm", "foldn", "vss", "outn", "srcn"]
+
+# Fingers of the large devices
+# Keep the mirrors of a unit (nf in the netlist) at one unit a finger. A pfet_01v8 finger of two
+# 13.5 um units carries 2 to 4% less than the two apart (kit models, ngspice operating point at
+# tt, ss, ff and fs, -40 and 105 C).
+# The NMOS cascodes keep the 11 um finger of their replica in the bias generator.
+OTA_FINGERS = {"xmcaspp": 8, "xmcaspn": 8, "xmcasnp": 4, "xmcasnn": 4}
+
+# Input pair in drain-sharing units of two fingers a side, ABBA ABBA
+PAIR_UNITS = 4
 
 # Switches in facing pairs, the pair's shared plate between them, mirrored about the middle
 SWITCH_PAIRS = [("xmr0", "xms0"), ("xmr1", "xms1"), ("xms3", "xmr3"), ("xms2", "xmr2")]
@@ -534,7 +571,6 @@ def ota1():
     ports = port_names(path, "ota1")
     sheet = Sheet("ota1")
     groups = []
-    pair_units = 2 * math.ceil(devices["xmin1"][2]["w"] / WIDEST_FINGER / 4)
     plan = [
         (["xmsrcp", "xmtail", "xmsrcn"], "xmtail"),
         (["xmcaspp", "xmcaspn"], "xmcaspp"),
@@ -545,9 +581,9 @@ def ota1():
     top, extent = 0.0, []
     for names, owner in plan:
         if names == "pair":
-            fets = [interleaved(devices, "xmin1", "xmin2", pair_units)]
+            fets = [interleaved(devices, "xmin1", "xmin2", PAIR_UNITS)]
         else:
-            fets = [fet(devices, name) for name in names]
+            fets = [fet(devices, name, OTA_FINGERS.get(name)) for name in names]
             half = len(fets) // 2
             fets = fets[:half] + [one.mirrored() for one in fets[half:]]
         top, span, _ = draw_row(sheet, fets, body_of(devices, owner), top, groups)

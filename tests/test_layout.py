@@ -46,9 +46,14 @@ def test_wide_device_is_folded_without_losing_width():
     assert len(one.gates) == 6 and one.wf <= int1.WIDEST_FINGER
     assert len(one.gates) * one.wf == pytest.approx(76.0, rel=0.001)
     assert one.strips[:3] == ["s", "d", "s"] and one.kind == "p" and one.lvt
-    # narrow enough fingers stay as the netlist has them
+    # a finger count of the script's own
+    wide = int1.fet(devices, "xm", 2)
+    assert len(wide.gates) == 2 and wide.wf == pytest.approx(38.0)
+    # a mirror of 20 units keeps one unit a finger
     devices["xm"][2].update(w=270.0, nf=20)
     assert len(int1.fet(devices, "xm").gates) == 20
+    with pytest.raises(ValueError):
+        int1.fet(devices, "xm", 10)
 
 
 def test_input_pair_is_interleaved_about_one_centre():
@@ -116,6 +121,48 @@ def test_a_resized_netlist_redraws(tmp_path, monkeypatch):
     assert (10.0, 7.0) in sizes
 
 
+def drawn_fets(monkeypatch):
+    rows = []
+    original = int1.draw_row
+
+    def spy(sheet, fets, *args, **kwargs):
+        rows.append(fets)
+        return original(sheet, fets, *args, **kwargs)
+
+    monkeypatch.setattr(int1, "draw_row", spy)
+    int1.ota1()
+    return [one for row in rows for one in row]
+
+
+def test_ota1_has_few_wide_fingers_and_unit_mirrors(monkeypatch):
+    devices = int1.read_devices(ROOT / "spice" / "ota1.spice", "ota1")
+    drawn = drawn_fets(monkeypatch)
+    print(f"ota1: {sum(len(one.gates) for one in drawn)} fingers in {len(drawn)} diffusions")
+
+    # cascodes and input pair
+    cascodes = [one for one in drawn if set(one.gates) == {"vbpc"}]
+    assert len(cascodes) == 2
+    for one in cascodes:
+        assert len(one.gates) <= 8
+        assert len(one.gates) * one.wf == pytest.approx(devices["xmcaspp"][2]["w"], rel=0.001)
+    (pair,) = [one for one in drawn if "inp" in one.gates]
+    assert 4 <= pair.gates.count("inp") == pair.gates.count("inn") <= 8
+    assert centre(pair.gates, "inp") == centre(pair.gates, "inn")
+    assert pair.gates.count("inp") * pair.wf == pytest.approx(devices["xmin1"][2]["w"], rel=0.001)
+
+    # mirrors of a unit, one unit a finger
+    units = {}
+    for nets, _, sizes in devices.values():
+        if sizes.get("nf", 1) > 1:
+            width, count = units.get(nets[1], (None, 0))
+            units[nets[1]] = (sizes["w"] / sizes["nf"], count + int(sizes["nf"]))
+    assert set(units) == {"vbp", "vbn", "cmfb"}
+    for gate, (width, count) in units.items():
+        fingers = [one for one in drawn if gate in one.gates]
+        assert all(one.wf == pytest.approx(width, abs=int1.GRID) for one in fingers), gate
+        assert sum(one.gates.count(gate) for one in fingers) == count, gate
+
+
 def test_switches_face_across_their_shared_plate():
     devices = int1.read_devices(ROOT / "spice" / "ota1.spice", "ota1")
     (first, second), net = int1.facing(devices, "xmr0n", "xms0n")
@@ -166,4 +213,9 @@ def test_switched_plates_stay_local_and_outputs_are_shielded(monkeypatch):
     for net in ("outp", "outn", "inp", "inn"):
         if net in order:
             i = order.index(net)
-            assert not {"foldp", "foldn", "cmfb"} & set(order[max(i - 1, 0):i + 2]), net
+            assert not {"foldp", "foldn", "cmsense", "cmfb"} & set(order[max(i - 1, 0):i + 2]), net
+
+    # common-mode sense and control, apart
+    assert "cmfb" not in order
+    i = order.index("cmsense")
+    assert not {"foldp", "foldn", "outp", "outn"} & set(order[i - 1:i + 2])
