@@ -110,3 +110,7 @@ With the step that ends at +0.72 V, the first integrator slewed for about 20 ns 
 Common-mode loop of the drawn OTA1
 ----------------------------------
 ota_loops opened the common-mode loops by moving each OTA's Cc devices, by name, into bench capacitors. Extraction renames the drawn OTA1's devices, so the deck stopped with "no such device". OTA1 now has two pins, cmsense (Cc and the CMFB share switches) and cmfb (the control sinks' gates), which every user joins. The bench opens the loop between them (86.8 degrees at ff_cold on the schematic).
+
+Common-mode kick at each transfer
+---------------------------------
+Judged on the raw waveform, the start-up figure never settled: each transfer kicks OTA1's output common mode by up to 60 mV for 2 to 3 ns while the pair slews, and the modulator at ss_hot (signoff sim, schematic) printed 200 cycles. The kick is part of every transfer, not of the common-mode loop's settling, so the bench now averages each common mode over 10 ns at every time point. A level held for 12 ns in every cycle, or the 20 ns phase-1 excursion that a once-a-cycle sample missed, still counts. The same run then reads 28 cycles. A variant with a 40 fF sampling and 100 fF coupling capacitor in the CMFB read 44 cycles and 53.83 dB at fs_hot (schematic), so the 25 fF and 150 fF pair stays.
