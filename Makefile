@@ -72,7 +72,7 @@ test: build
 
 # typical modulator run, printed
 modulator: build
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CONFIG) modulator --corner $(CORNER) --out build/modulator
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CONFIG) modulator --corner $(CORNER) --at input_fs=0.5 --out build/modulator
 
 # one bench at one corner: make bench BENCH=ota1_dc CORNER=ss_cold
 bench: build

@@ -114,3 +114,31 @@ ota_loops opened the common-mode loops by moving each OTA's Cc devices, by name,
 Common-mode kick at each transfer
 ---------------------------------
 Judged on the raw waveform, the start-up figure never settled: each transfer kicks OTA1's output common mode by up to 60 mV for 2 to 3 ns while the pair slews, and the modulator at ss_hot (signoff sim, schematic) printed 200 cycles. The kick is part of every transfer, not of the common-mode loop's settling, so the bench now averages each common mode over 10 ns at every time point. A level held for 12 ns in every cycle, or the 20 ns phase-1 excursion that a once-a-cycle sample missed, still counts. The same run then reads 28 cycles. A variant with a 40 fF sampling and 100 fF coupling capacitor in the CMFB read 44 cycles and 53.83 dB at fs_hot (schematic), so the 25 fF and 150 fF pair stays.
+
+OTA2 and OTA3 gain from cycle averages
+--------------------------------------
+With their next stage's sampling network switching at the output, cycle averages of the virtual ground gave 33.9 dB for OTA2 at tt, because every phase start kicks the output and the average counts the recovery. ota23_dc therefore averages the last 7 ns of each phase, which is what the next stage samples, and reads 56.1 dB there. Its servo removes about 80 % of the level error in each window, since a slower one was still moving after the 1.44 V jump and skewed the negative end by up to 7 dB. The OTA1 bench keeps cycle averages with the next stage as fixed capacitance, which also counts its own CMFB's kick and reads the lower figure.
+
+Comparator bench time step
+--------------------------
+At the default trtol, a 0.2 ns maximum step passed over the latch regeneration and gave 6 wrong decisions and an offset 0.8 mV off. The comparator bench sets trtol = 1 with a 0.5 ns step, and its figures agree with a 0.02 ns reference at tt, ss_cold and ff_cold. The bench also gives each of its eight decisions its own measures, because a failed measure keeps its old value in ngspice.
+
+Comparator offset in a mismatch sample
+--------------------------------------
+The first comparator bench drove a fixed +-0.5 mV, which fell inside the offset of the first mismatch sample at ss_hot, so the latch never crossed and the sample was void. The bench now finds each comparator's trip point by a ten-step successive approximation and decides +-1 mV about it.
+
+Settling of integrators 2 to 4 at the swing limit
+-------------------------------------------------
+With the final value read from a 200 ns phase 2 and steps that end at the swing limit, INT3's step to +0.69 V left 0.84 % at ss_hot and 1.11 % at fs_hot against the 0.5 % rule (signoff sim of int_steps, schematic). A 0.645 V step slewed for most of the window at 40 uA. OTA3's tail went from 40 to 60 uA and OTA2's from 60 to 80 uA, with the input pairs and sinks scaled to the same densities. The worst settling is now 0.26 % (fs_hot), for 0.11 mW more at tt. INT2's transfer row is judged on its full-scale steps, as before, because a 0.15 V step carries the same injected charge as a 0.51 V one and reads 0.70 % at ff_cold.
+
+Transmission gates inside the drawn first integrator
+----------------------------------------------------
+Flattened LVS could not match the tgate instances of int1_sc, because the tgate cell carries its own estimated wire loads. int1_sc now writes its six gates out as the same lvt pairs, with the same nets and sizes.
+
+Wiring of the drawn capacitor array
+-----------------------------------
+The first array bus ran topp beside botp along its length and added 14 fF to Cs beyond the units' own fringe. The bus now has a fixed order (botp, outp, vgn, topp, vss, topn, vgp, outn, botn). The two CMFB tracks of OTA1 had unequal lengths, 28 and 15 fF of coupling, and every track of a group now has the same length in mirror-image positions.
+
+Fingers of the drawn OTA1
+-------------------------
+Each finger is a device instance in every simulation of the extraction, and the first drawing had 156. The PMOS cascodes are now 8 fingers of 41.5 um and the input pair 8 fingers a side of 17 um (ABBA ABBA), which leaves 116 devices and makes ota1_dc about 30 % faster. The mirrors keep one unit a finger, because one 27 um pfet_01v8 finger carries 2 to 4 % less current than two 13.5 um units (operating point over the corners). Rows whose fingers reach more than 14.5 um from the tap strip now get tap stripes beside each diffusion, after Magic's LU.3 rule flagged 35 places.

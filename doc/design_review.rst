@@ -96,7 +96,7 @@ The first-cut netlists, benches, post-processing, logic and documents were read,
      - OTA1's gain at fs, 1.62 V, 105 C was 48.9 dB, below the specification's 50 dB.
      - Blocker
      - fs_hot is a fifth corner of every row. OTA1 was resized for at least 53 dB on the schematic at every corner (see the design notes, "OTA1 gain at the swing limits").
-     - ota1_dc at five corners, held at 53 dB by the project row ota1_gain_rule and at 50 dB by the locked row ota1_gain on the extracted OTA. The crossing runs (doc/crossings.rst).
+     - ota1_dc at five corners, held at 53 dB by the project row ota1_gain_rule and at 50 dB by the locked row ota1_gain on the extracted OTA. The crossing runs (Crossing corners).
    * - F2
      - ota1_dc took the slope over 0.66 to 0.73 V, so its figure was the gain near 0.69 V.
      - Blocker
@@ -105,7 +105,7 @@ The first-cut netlists, benches, post-processing, logic and documents were read,
    * - F3
      - OTA2 and OTA3 gains came from AC with an ideal common-mode point, which leaves out the switched CMFB capacitor's load.
      - Major
-     - The gains are read by transient with the switched-capacitor CMFB running, as for OTA1.
+     - The gains are read by transient with the switched-capacitor CMFB and the next stage's switched sampling network running, from the last 7 ns of each phase.
      - ota23_dc, held at 45 dB by the project rows ota2_gain and ota3_gain.
    * - F4
      - The headroom rule was read at the quiescent level only.
@@ -130,7 +130,7 @@ The first-cut netlists, benches, post-processing, logic and documents were read,
    * - F8
      - Settling took its final value 6.6 ns after the 40 ns point, and no step ended at the swing limit.
      - Minor
-     - int1_step and int_steps stretch phase 2 of each measured cycle to 250 ns and read the final value at its end. INT1 and INT2 take steps of three sizes, with full-scale steps ending at +0.72 and -0.72 V.
+     - int1_step stretches phase 2 of each measured cycle to 150 ns and int_steps to 200 ns, and both read the final value at its end. INT1 takes steps of 0.075, 0.15 and 0.3 V and INT2 five steps of 0.15 to 0.51 V, with full-scale steps ending at +0.72 and -0.72 V.
      - int1_step and int_steps at every corner, and in each mismatch sample.
    * - F9
      - The README's make test failed on a fresh machine.
