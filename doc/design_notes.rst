@@ -113,7 +113,9 @@ ota_loops opened the common-mode loops by moving each OTA's Cc devices, by name,
 
 Common-mode kick at each transfer
 ---------------------------------
-Judged on the raw waveform, the start-up figure never settled: each transfer kicks OTA1's output common mode by up to 60 mV for 2 to 3 ns while the pair slews, and the modulator at ss_hot (signoff sim, schematic) printed 200 cycles. The kick is part of every transfer, not of the common-mode loop's settling, so the bench now averages each common mode over 10 ns at every time point. A level held for 12 ns in every cycle, or the 20 ns phase-1 excursion that a once-a-cycle sample missed, still counts. The same run then reads 28 cycles. A variant with a 40 fF sampling and 100 fF coupling capacitor in the CMFB read 44 cycles and 53.83 dB at fs_hot (schematic), so the 25 fF and 150 fF pair stays.
+Judged on the raw waveform, the start-up figure never settled: each transfer kicks OTA1's output common mode by up to 60 mV for 2 to 3 ns while the pair slews, and the modulator at ss_hot (signoff sim, schematic) printed 200 cycles. The kick is part of every transfer, not of the common-mode loop's settling, so the bench now averages each common mode over 10 ns at every time point. A level held for 12 ns in every cycle, or the 20 ns phase-1 excursion that a once-a-cycle sample missed, still counts. The same run then reads 28 cycles. A variant with a 40 fF sampling and 100 fF coupling capacitor in the CMFB read 44 cycles and 53.83 dB at fs_hot (schematic).
+
+On the extracted first integrator at ss_cold the averaged common mode still dipped 51 mV below its target in every transfer, so the start-up figure read 199 cycles (sign-off run on a clean clone, commit 07370fa). The folded cascode slews unevenly, one output with the 40 uA branch current and the other with 100 uA, so the common mode falls until the CMFB catches it. OTA1's coupling capacitors went from 150 to 200 fF, which lets the output common mode steer the control sinks harder while the pair slews. The averaged dip is now 44 mV and start-up 36 cycles at ss_cold, while the settling at fs_hot went from 0.065 to 0.087 % and the gain at fs_hot from 54.69 to 54.66 dB (signoff sim of modulator, int1_step and ota1_dc, extracted). 250 fF left 0.109 % of settling at fs_hot.
 
 OTA2 and OTA3 gain from cycle averages
 --------------------------------------

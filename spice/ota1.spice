@@ -32,11 +32,12 @@ xmsrcn srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=54.0 L=0.5 nf=4 ad=7.83 as=11.
 * common-mode feedback capacitors
 * Cc and Cs sense on cmsense and the control sinks take cmfb. The two are joined
 * outside the cell, where a bench can open the common-mode loop.
-* Cc 150 fF a side, near the gate capacitance of the control sinks
-xccp outp cmsense sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
-xccn outn cmsense sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+* Cc 200 fF a side, so that the output common mode steers the control sinks while
+* each transfer slews; 150 fF let the slewing pull it 51 mV low at ss_cold
+xccp outp cmsense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn outn cmsense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Cs 25 fF: switched at 10 MHz it loads each output with 4 MOhm, well above the
-* OTA's own output resistance, and still removes a seventh of the common-mode error a cycle
+* OTA's own output resistance, and still removes a ninth of the common-mode error a cycle
 xcsp sharep refp sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 xcsn sharen refn sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 
