@@ -144,3 +144,7 @@ The first array bus ran topp beside botp along its length and added 14 fF to Cs 
 Fingers of the drawn OTA1
 -------------------------
 Each finger is a device instance in every simulation of the extraction, and the first drawing had 156. The PMOS cascodes are now 8 fingers of 41.5 um and the input pair 8 fingers a side of 17 um (ABBA ABBA), which leaves 116 devices and makes ota1_dc about 30 % faster. The mirrors keep one unit a finger, because one 27 um pfet_01v8 finger carries 2 to 4 % less current than two 13.5 um units (operating point over the corners). Rows whose fingers reach more than 14.5 um from the tap strip now get tap stripes beside each diffusion, after Magic's LU.3 rule flagged 35 places.
+
+Mismatch bench time
+-------------------
+With the first integrator extracted, one mismatch sample first took about 205 s of one thread on a loaded machine, which would have put the 40 samples and the six extracted modulator runs over the CI budget. The OTA1 gain bench went from 14 to 10 us, the drawn OTA1 from 156 to 116 devices, and the step bench's stretched phases from 250 to 150 ns. In the CI run of commit c1f2a9b a sample took 155 s (103 core-minutes for 40), and the whole run 26.0 minutes on 8 cores and 180 core-minutes of user time.

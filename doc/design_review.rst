@@ -174,7 +174,7 @@ Review of the revised plan
      - One circuit holding every fixture simulates all of them in every transient, 211 to 590 core-minutes for 40 samples.
      - Blocker for the CI budget
      - Each fixture runs in its own ngspice start, one after another, in tools/params.py.
-     - The mismatch bench's recorded time per sample (design notes, "Mismatch bench time").
+     - The mismatch bench took 155 s of one thread a sample, 103 core-minutes for 40, in the CI run of commit c1f2a9b.
    * - P3
      - A deck's post script gets no $SIGNOFF_HEADER, so the modulator deck cannot run the parameter script.
      - Major
