@@ -239,6 +239,8 @@ def test_crossings_both_ways():
     values = np.array([0, 0, 1.8, 1.8, 1.8, 0, 0, 0, 1.8, 1.8])
     found = post.crossings(time, values, 0.9)
     assert np.allclose(found, [1.5e-9, 4.5e-9, 7.5e-9])
+    assert np.allclose(post.crossings(time, values, 0.9, "rise"), [1.5e-9, 7.5e-9])
+    assert np.allclose(post.crossings(time, values, 0.9, "fall"), [4.5e-9])
 
 
 def test_capture_margin_picks_the_transition_closest_to_an_edge():

@@ -115,8 +115,8 @@ def startup_cycles(time, cm_traces, period, target=VCM, band=CM_BAND, window=CM_
 
 def clock_edges(time, clock, vdd):
     """Rising and falling edge times of the clock waveform, and its period."""
-    rising = rising_crossings(time, clock, vdd / 2)
-    falling = rising_crossings(time, -np.asarray(clock), -vdd / 2)
+    rising = crossings(time, clock, vdd / 2, "rise")
+    falling = crossings(time, clock, vdd / 2, "fall")
     if rising.size < 3 or falling.size < 3:
         raise BenchError("fewer than three clock edges in the analog samples")
     spacing = np.diff(rising)
@@ -153,18 +153,19 @@ def bit_errors(states, bits, deadband=BIT_DEADBAND):
     return count
 
 
-def crossings(time, values, level):
-    """Times at which a waveform crosses a level, either way, by linear interpolation."""
-    above = values > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def rising_crossings(time, values, level):
-    """Times at which a waveform rises through a level."""
+def crossings(time, values, level, direction="either"):
+    """Times at which a waveform crosses a level ("rise", "fall" or "either"), by linear interpolation."""
     values = np.asarray(values)
-    index = np.flatnonzero((values[:-1] <= level) & (values[1:] > level))
+    above = values > level
+    if direction == "rise":
+        changed = above[1:] & ~above[:-1]
+    elif direction == "fall":
+        changed = above[:-1] & ~above[1:]
+    elif direction == "either":
+        changed = above[1:] != above[:-1]
+    else:
+        raise ValueError(f"unknown crossing direction {direction!r}")
+    index = np.flatnonzero(changed)
     fraction = (level - values[index]) / (values[index + 1] - values[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 
