@@ -11,11 +11,11 @@ CELLS := $(wildcard spice/*.spice)
 DRAWN := spice/ota1.spice spice/int1_sc.spice
 export TMPDIR := /tmp
 
-.PHONY: crossings layout layout-png all build venv gmid cosim lint synth cosim-smoke wireload test modulator bench signoff pending clean
+.PHONY: crossings layout layout-png all build venv gmid cosim lint synth cosim-smoke model-sim wireload test model logic datasheet-plots modulator bench signoff pending clean
 
 all: build
 
-build: venv cosim lint synth wireload layout
+build: venv cosim lint synth wireload layout model-sim
 
 # Python packages of the project, in its own environment
 venv: $(VENV)/installed
@@ -44,6 +44,17 @@ build/cosim/logic_cosim.vvp: $(RTL) benches/cosim/logic_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s logic_cosim -o $@ $^
 
+# real-number model with the logic in Verilator, for the long records
+MODEL := model/cascade_model_pkg.sv model/delaying_integrator.sv model/cascade_model.sv
+model-sim: build/model/model_bench
+
+# -ffp-contract=off keeps the ideal model bit-exact against the Python cascade on hosts with FMA
+build/model/model_bench: $(MODEL) model/model_bench.sv $(RTL)
+	verilator --lint-only -Wall --top-module cascade_model $(MODEL)
+	mkdir -p build/model/obj
+	verilator --binary -Wall --top-module model_bench --Mdir build/model/obj -o ../model_bench \
+		--build-jobs 2 -CFLAGS "-O2 -ffp-contract=off" $(MODEL) model/model_bench.sv $(RTL)
+
 # fail on any Icarus or Verilator warning
 lint:
 	@out="$$(iverilog -g2012 -Wall -o /dev/null $(RTL) 2>&1)"; echo "$$out"; test -z "$$out"
@@ -70,6 +81,18 @@ wireload:
 test: build
 	$(PYTHON) -m pytest -q tests
 
+# block fixtures and the calibrated model at one corner, printed
+model: build
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model-run
+
+# self-checking logic bench around the model
+logic: build
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) tools/logic_bench.py --out build/logic-bench
+
+# datasheet plots from the model parameters of `make model` at tt, outside CI
+datasheet-plots: model
+	$(PYTHON) tools/datasheet_plots.py --params build/model-run/spec/model/$(CORNER)/model_params.txt --run "$(RUN)"
+
 # typical modulator run, printed
 modulator: build
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CONFIG) modulator --corner $(CORNER) --at input_fs=0.5 --out build/modulator
@@ -84,6 +107,11 @@ signoff: build
 # block benches at the crossing corners, outside CI (about 10 minutes on 8 cores)
 crossings: build
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) tools/crossings.py
+
+# logic through the stock OpenROAD flow on 2 cores, routed and timed in build/flow
+.PHONY: flow
+flow:
+	python3 tools/flow.py --out build/flow
 
 pending:
 	@cat signoff/pending

@@ -145,6 +145,7 @@ let expect[7] = -1
 * has measures of its own, so that a failed one cannot leave an earlier value.
 let errors = 0
 let delays = 0
+let least = 1
 let timed = 0
 
 * decision 0
@@ -162,11 +163,13 @@ let errors = errors + (1 - right1) + (1 - right2)
 if right1*(abs(q1_after_0 - q1_before_0) gt half)
   meas tran t_q1_0 when v(q1)=$&half cross=1 from=1245n to=1290n
   let delays = max(delays, t_q1_0 - t_strobe_0)
+  let least = min(least, t_q1_0 - t_strobe_0)
   let timed = timed + 1
 end
 if right2*(abs(q2_after_0 - q2_before_0) gt half)
   meas tran t_q2_0 when v(q2)=$&half cross=1 from=1245n to=1290n
   let delays = max(delays, t_q2_0 - t_strobe_0)
+  let least = min(least, t_q2_0 - t_strobe_0)
   let timed = timed + 1
 end
 
@@ -185,11 +188,13 @@ let errors = errors + (1 - right1) + (1 - right2)
 if right1*(abs(q1_after_1 - q1_before_1) gt half)
   meas tran t_q1_1 when v(q1)=$&half cross=1 from=1345n to=1390n
   let delays = max(delays, t_q1_1 - t_strobe_1)
+  let least = min(least, t_q1_1 - t_strobe_1)
   let timed = timed + 1
 end
 if right2*(abs(q2_after_1 - q2_before_1) gt half)
   meas tran t_q2_1 when v(q2)=$&half cross=1 from=1345n to=1390n
   let delays = max(delays, t_q2_1 - t_strobe_1)
+  let least = min(least, t_q2_1 - t_strobe_1)
   let timed = timed + 1
 end
 
@@ -208,11 +213,13 @@ let errors = errors + (1 - right1) + (1 - right2)
 if right1*(abs(q1_after_2 - q1_before_2) gt half)
   meas tran t_q1_2 when v(q1)=$&half cross=1 from=1445n to=1490n
   let delays = max(delays, t_q1_2 - t_strobe_2)
+  let least = min(least, t_q1_2 - t_strobe_2)
   let timed = timed + 1
 end
 if right2*(abs(q2_after_2 - q2_before_2) gt half)
   meas tran t_q2_2 when v(q2)=$&half cross=1 from=1445n to=1490n
   let delays = max(delays, t_q2_2 - t_strobe_2)
+  let least = min(least, t_q2_2 - t_strobe_2)
   let timed = timed + 1
 end
 
@@ -231,11 +238,13 @@ let errors = errors + (1 - right1) + (1 - right2)
 if right1*(abs(q1_after_3 - q1_before_3) gt half)
   meas tran t_q1_3 when v(q1)=$&half cross=1 from=1545n to=1590n
   let delays = max(delays, t_q1_3 - t_strobe_3)
+  let least = min(least, t_q1_3 - t_strobe_3)
   let timed = timed + 1
 end
 if right2*(abs(q2_after_3 - q2_before_3) gt half)
   meas tran t_q2_3 when v(q2)=$&half cross=1 from=1545n to=1590n
   let delays = max(delays, t_q2_3 - t_strobe_3)
+  let least = min(least, t_q2_3 - t_strobe_3)
   let timed = timed + 1
 end
 
@@ -254,11 +263,13 @@ let errors = errors + (1 - right1) + (1 - right2)
 if right1*(abs(q1_after_4 - q1_before_4) gt half)
   meas tran t_q1_4 when v(q1)=$&half cross=1 from=1645n to=1690n
   let delays = max(delays, t_q1_4 - t_strobe_4)
+  let least = min(least, t_q1_4 - t_strobe_4)
   let timed = timed + 1
 end
 if right2*(abs(q2_after_4 - q2_before_4) gt half)
   meas tran t_q2_4 when v(q2)=$&half cross=1 from=1645n to=1690n
   let delays = max(delays, t_q2_4 - t_strobe_4)
+  let least = min(least, t_q2_4 - t_strobe_4)
   let timed = timed + 1
 end
 
@@ -277,11 +288,13 @@ let errors = errors + (1 - right1) + (1 - right2)
 if right1*(abs(q1_after_5 - q1_before_5) gt half)
   meas tran t_q1_5 when v(q1)=$&half cross=1 from=1745n to=1790n
   let delays = max(delays, t_q1_5 - t_strobe_5)
+  let least = min(least, t_q1_5 - t_strobe_5)
   let timed = timed + 1
 end
 if right2*(abs(q2_after_5 - q2_before_5) gt half)
   meas tran t_q2_5 when v(q2)=$&half cross=1 from=1745n to=1790n
   let delays = max(delays, t_q2_5 - t_strobe_5)
+  let least = min(least, t_q2_5 - t_strobe_5)
   let timed = timed + 1
 end
 
@@ -300,11 +313,13 @@ let errors = errors + (1 - right1) + (1 - right2)
 if right1*(abs(q1_after_6 - q1_before_6) gt half)
   meas tran t_q1_6 when v(q1)=$&half cross=1 from=1845n to=1890n
   let delays = max(delays, t_q1_6 - t_strobe_6)
+  let least = min(least, t_q1_6 - t_strobe_6)
   let timed = timed + 1
 end
 if right2*(abs(q2_after_6 - q2_before_6) gt half)
   meas tran t_q2_6 when v(q2)=$&half cross=1 from=1845n to=1890n
   let delays = max(delays, t_q2_6 - t_strobe_6)
+  let least = min(least, t_q2_6 - t_strobe_6)
   let timed = timed + 1
 end
 
@@ -323,11 +338,13 @@ let errors = errors + (1 - right1) + (1 - right2)
 if right1*(abs(q1_after_7 - q1_before_7) gt half)
   meas tran t_q1_7 when v(q1)=$&half cross=1 from=1945n to=1990n
   let delays = max(delays, t_q1_7 - t_strobe_7)
+  let least = min(least, t_q1_7 - t_strobe_7)
   let timed = timed + 1
 end
 if right2*(abs(q2_after_7 - q2_before_7) gt half)
   meas tran t_q2_7 when v(q2)=$&half cross=1 from=1945n to=1990n
   let delays = max(delays, t_q2_7 - t_strobe_7)
+  let least = min(least, t_q2_7 - t_strobe_7)
   let timed = timed + 1
 end
 let resolve_errors = errors
@@ -337,6 +354,8 @@ print resolve_errors timed
 if timed ge 10
   let delay_ns = delays*1e9
   print delay_ns
+  let delay_min_ns = least*1e9
+  print delay_min_ns
 else
   echo "comparator: fewer than ten decisions timed, no delay printed"
 end

@@ -1,4 +1,6 @@
 * Integrators 2 to 4, steps up to the swing limit
+* KLU solver, about 1.5 times faster here with the same figures
+.option klu
 .include spice/int2.spice
 .include spice/int3.spice
 .include spice/int4.spice

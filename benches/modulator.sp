@@ -3,6 +3,8 @@ Modulator, 200 cycles from power-up with the logic in the loop
 .csparam vdd_volts = {vdd}
 * Hold the time step under 0.5 ns: longer steps jump over the comparator's latch regeneration and decide wrongly.
 .option trtol=1
+* KLU solver, twice as fast here with the same figures
+.option klu
 .include spice/int2.spice
 .include spice/int3.spice
 .include spice/int4.spice
@@ -36,8 +38,8 @@ xdut inp inn vrefp vrefn vcm ibias clk y1 y2 vdd 0 modulator
 cy1 y1 0 5f
 cy2 y2 0 5f
 
-* logic through d_cosim, reset released so that a dfast word lands on cycle 200
-vreset rst_n 0 pwl(0 0 4u 0 4.001u {vdd})
+* logic through d_cosim, released at 3.8 us so that after its two-edge reset synchroniser a dfast word lands on cycle 200
+vreset rst_n 0 pwl(0 0 3.8u 0 3.801u {vdd})
 .model logic_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model logic_low d_pulldown
 .model logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/logic_cosim.vvp"]

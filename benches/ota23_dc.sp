@@ -1,4 +1,6 @@
 * OTA2 and OTA3 gain over the output swing
+* KLU solver, about 1.5 times faster here with the same figures
+.option klu
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -7,10 +7,16 @@ FULL_SCALE_SINC5 = 10**6 * DECIMATION**5
 FULL_SCALE_SINC3 = 10**6 * DECIMATION**3
 FILL_WORDS = 5
 RETIME_CYCLES = 2
+SEARCH_SETTLE_WORDS = 16
+SEARCH_WORDS = 1900
+CODES = range(-32, 32)
 
 
-def modulate(x):
-    """Return y1, y2 (0 or 1) and the y2 quantiser error for input x in units of Vr."""
+def modulate(x, leak=1.0):
+    """Return y1, y2 (0 or 1) and the y2 quantiser error for input x in units of Vr.
+
+    leak is the factor a of the first stage's two integrators, v[n+1] = a v[n] + ...
+    """
     count = len(x)
     y1 = np.zeros(count, dtype=np.int64)
     y2 = np.zeros(count, dtype=np.int64)
@@ -26,8 +32,8 @@ def modulate(x):
         error2[n] = b2 - 8.0 * i4
 
         i1, i2, i3, i4 = (
-            i1 + 0.25 * x[n] - 0.25 * b1,
-            i2 + 0.5 * i1 - 0.25 * b1,
+            leak * i1 + 0.25 * x[n] - 0.25 * b1,
+            leak * i2 + 0.5 * i1 - 0.25 * b1,
             i3 + 1.0 * i2 - 0.375 * b1 - 0.25 * b2,
             i4 + 0.5 * i3 - 0.25 * b2,
         )
@@ -82,9 +88,10 @@ def decimated(full_rate, order, offset):
 def reference_words(y1_bits, y2_bits, k):
     """Return the dout and dfast words that the logic produces, word m first.
 
-    Word m is decimated at edge 32 m + 31 after reset release, when the
-    registered integrators hold the sinc5 sum up to sample 32 m + 26 and the
-    sinc3 sum up to sample 32 m + 28.
+    The bits start at the first edge that the logic acts on, two edges after
+    rst_n rises. Word m is decimated at edge 32 m + 31 counted from there,
+    when the registered integrators hold the sinc5 sum up to sample 32 m + 26
+    and the sinc3 sum up to sample 32 m + 28.
     """
     y0, u, v = cancellation_terms(y1_bits, y2_bits)
     dout = (
@@ -94,3 +101,33 @@ def reference_words(y1_bits, y2_bits, k):
     )
     dfast = decimated(cancelled_word(y1_bits, y2_bits, k), 3, 28)
     return [int(value) for value in dout], [int(value) for value in dfast]
+
+
+def search_differences(y1_bits, y2_bits):
+    """Return (dY0, dU, dV) of the decimated sinc5 words that the k search accumulates.
+
+    The search skips the first 16 words and takes the first differences of
+    words 16 to 1915, each against the word before it.
+    """
+    y0, u, v = cancellation_terms(y1_bits, y2_bits)
+    words = [decimated(term, 5, 26) for term in (y0, u, v)]
+    last = SEARCH_SETTLE_WORDS + SEARCH_WORDS
+    if len(words[0]) < last:
+        raise ValueError(f"the search needs {last} words, the bits give {len(words[0])}")
+    return [
+        tuple(int(word[m]) - int(word[m - 1]) for word in words)
+        for m in range(SEARCH_SETTLE_WORDS, last)
+    ]
+
+
+def in_band_powers(differences):
+    """Return P(k) = sum of (10^6 dY0 + 2000 k dU + k^2 dV)^2 for every code, exactly."""
+    return {
+        k: sum((10**6 * dy0 + 2000 * k * du + k * k * dv) ** 2 for dy0, du, dv in differences)
+        for k in CODES
+    }
+
+
+def best_code(powers):
+    """Return the code of least power, the lowest code on a tie."""
+    return min(CODES, key=lambda k: (powers[k], k))

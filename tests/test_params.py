@@ -42,6 +42,7 @@ def bench(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", case("params_cells.spice"))
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
     monkeypatch.setenv("SIGNOFF_SEED", "3")
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     fixtures = {name: params.Fixture("tests/cases/params_deck.sp", fixture.figures, fixture.steps)
                 for name, fixture in params.FIXTURES.items()}
@@ -113,13 +114,13 @@ def test_step_sizes_must_be_complete():
         params.check_figures("int1_step", fixture, without_level)
 
     # fewer than three sizes
-    two_sizes = {name: value for name, value in figures.items() if not name.endswith("_3_pct") and name != "level_3_v"}
-    with pytest.raises(params.ParamsError, match="transfer_3_pct, level_3_v"):
+    two_sizes = {name: value for name, value in figures.items() if not name.endswith("_3_pct") and name not in ("level_3_v", "ideal_3_v")}
+    with pytest.raises(params.ParamsError, match="transfer_3_pct, level_3_v, ideal_3_v"):
         params.check_figures("int1_step", fixture, two_sizes)
 
     # a gap below the largest size
-    with_gap = dict(figures, transfer_5_pct=-1.2, level_5_v=0.8)
-    with pytest.raises(params.ParamsError, match="no transfer_4_pct, level_4_v$"):
+    with_gap = dict(figures, transfer_5_pct=-1.2, level_5_v=0.8, ideal_5_v=0.08)
+    with pytest.raises(params.ParamsError, match="no transfer_4_pct, level_4_v, ideal_4_v$"):
         params.check_figures("int1_step", fixture, with_gap)
 
 
@@ -246,6 +247,10 @@ def test_mismatch_prints_the_model_figures(bench, capsys):
     assert float(printed["int2_level_2_v"]) == pytest.approx(0.357)
     assert float(printed["int4_transfer_err_pct"]) == pytest.approx(0.414082)
     assert "int1_transfer_4_pct" not in printed
+    print("the model ran on these parameters")
+    assert 40 < float(printed["sndr_db"]) < 100
+    assert float(printed["sndr_70db_met"]) == float(float(printed["sndr_db"]) >= 70)
+    assert -32 <= int(float(printed["calibration_k"])) <= 31
     assert "sample finished in" in captured.err
 
 

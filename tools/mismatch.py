@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 """Mismatch sample of the model's parameters"""
+import contextlib
 import os
 import re
 import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_bench  # noqa: E402
+import model_params  # noqa: E402
+import model_sim  # noqa: E402
 import params  # noqa: E402
 
 # model figure, fixture, fixture figure
@@ -73,7 +77,21 @@ def main():
         progress(f"sample at {os.environ.get('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
         result = params.run(out, list(params.FIXTURES))
         figures = model_figures(result["parameters"])
-    except params.ParamsError as error:
+
+        # calibrated model on this sample's parameters
+        with open(model_bench.setting("SIGNOFF_NETLIST")) as handle:
+            netlist_text = handle.read()
+        params_set = model_params.model_parameters(result["parameters"], netlist_text,
+                                                   float(model_bench.setting("SIGNOFF_TEMP")))
+        model_sim.write_params(os.path.join(out, "model_params.txt"), params_set)
+        with contextlib.redirect_stdout(sys.stderr):
+            model = model_bench.calibrated(params_set, os.path.join(out, "model"), model_bench.model_seed())
+        figures["sndr_db"] = model["sndr_db"]
+        figures["sndr_70db_met"] = float(model["sndr_db"] >= model_bench.SNDR_YIELD_DB)
+        figures["calibration_k"] = model["calibration_k"]
+        figures["calibration_loss_db"] = model["calibration_loss_db"]
+    except (params.ParamsError, model_bench.BenchError, model_params.ModelParamsError,
+            model_sim.ModelError) as error:
         for line in str(error).splitlines():
             progress(f"FAILED {line}")
         return 1

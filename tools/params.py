@@ -41,13 +41,13 @@ FIXTURES = {
     "int1_step": Fixture(
         "benches/int1_step.sp",
         ("settle_err_pct",),
-        ("transfer_{n}_pct", "level_{n}_v"),
+        ("transfer_{n}_pct", "level_{n}_v", "ideal_{n}_v"),
     ),
     "int_steps": Fixture(
         "benches/int_steps.sp",
         ("transfer_err_max_pct", "transfer2_err_pct", "transfer3_err_pct", "transfer4_err_pct",
          "settle_err_max_pct"),
-        ("transfer2_{n}_pct", "level2_{n}_v"),
+        ("transfer2_{n}_pct", "level2_{n}_v", "ideal2_{n}_v"),
     ),
     "ota23_dc": Fixture(
         "benches/ota23_dc.sp",
@@ -57,6 +57,10 @@ FIXTURES = {
     "comparator": Fixture(
         "benches/comparator.sp",
         ("offset1_mv", "offset2_mv", "resolve_errors", "delay_ns"),
+    ),
+    "int1_noise": Fixture(
+        "benches/int1_noise.sp",
+        ("pair_cin_ff", "noise_band_uv", "noise_wide_uv"),
     ),
 }
 

@@ -38,7 +38,7 @@ module modulator_logic_tb;
   always #(PERIOD_NS / 2.0) clk = ~clk;
 
   string bits_path, out_path, line;
-  int    bits_file, out_file, cycles, k_value, reset_unknowns;
+  int    bits_file, out_file, cycles, k_value, reset_unknowns, reset_left;
 
   // Reduce with XOR because Icarus 13 reports a concatenation holding a
   // signed vector as unknown under $isunknown.
@@ -50,14 +50,31 @@ module modulator_logic_tb;
     return character == "0" || character == "1";
   endfunction
 
-  // Read one "y1 y2" line, stopping the run on anything else
+  // Read one "y1 y2" line, after any "reset N" lines, stopping the run on anything else
   task automatic read_bits(input int cycle);
+    int held;
     if ($fgets(line, bits_file) == 0) $fatal(1, "bit stream ends before cycle %0d", cycle);
+    while (line.len() > 6 && line.substr(0, 5) == "reset ") begin
+      if ($sscanf(line, "reset %d", held) != 1 || $isunknown(held) || held <= 0)
+        $fatal(1, "garbled reset line at cycle %0d: %s", cycle, line);
+      reset_left = held;
+      if ($fgets(line, bits_file) == 0) $fatal(1, "bit stream ends before cycle %0d", cycle);
+    end
     if (line.len() < 3 || !is_bit(line[0]) || line[1] != " " || !is_bit(line[2])
         || (line.len() > 3 && line[3] != "\n" && line[3] != "\r"))
       $fatal(1, "garbled bit stream at cycle %0d: %s", cycle, line);
     y1 = (line[0] == "1");
     y2 = (line[2] == "1");
+  endtask
+
+  // Report each change of search state with the four search sums
+  logic [2:0] state_last = '0;
+
+  task automatic report_state(input int cycle);
+    if (dut.state !== state_last)
+      $display("search %s at cycle %0d sums %0d %0d %0d %0d", dut.state.name(), cycle,
+               dut.sum_k1, dut.sum_k2, dut.sum_k3, dut.sum_k4);
+    state_last = dut.state;
   endtask
 
   initial begin
@@ -94,10 +111,16 @@ module modulator_logic_tb;
 
     // Apply one bit pair an edge, and log the outputs after that edge
     $fdisplay(out_file, "# cycle dout dout_valid dfast k calibrating cal_done");
+    reset_left = 0;
     for (int cycle = 0; cycle < cycles; cycle++) begin
       read_bits(cycle);
+
+      // Hold rst_n low for the lines that follow a reset line
+      rst_n = (reset_left == 0);
+      if (reset_left > 0) reset_left--;
       @(negedge clk);
       if (outputs_unknown()) reset_unknowns++;
+      report_state(cycle);
       $fdisplay(out_file, "%0d %0d %0d %0d %0d %0d %0d", cycle, dout, dout_valid, dfast, k,
                 calibrating, cal_done);
     end

@@ -1,0 +1,81 @@
+// Delaying integrator
+
+`timescale 1ns / 1ps
+
+module delaying_integrator
+  import cascade_model_pkg::*;
+#(
+    parameter real INPUT_GAIN = 0.25,
+    parameter real FIRST_DAC_GAIN = 0.25,
+    parameter real SECOND_DAC_GAIN = 0.0
+) (
+    input  logic                 clk,
+    input  integrator_settings_t settings,
+    input  real                  reference,
+    input  real                  signal,
+    input  logic                 first_bit,
+    input  logic                 second_bit,
+    input  real                  noise,
+    input  logic                 load,
+    input  real                  load_level,
+    output real                  level
+);
+
+  // Levels are fractions of the reference Vr (volts differential). An ideal
+  // integrator then rounds exactly as the ideal difference equation in units
+  // of Vr does, which keeps long records bit-exact against it.
+  real state;
+  real volts, gain_db, gain, leak;
+  real first_dac, second_dac;
+  real step, step_volts, transfer_error;
+  real offset_term, noise_term;
+
+  initial state = 0.0;
+
+  assign level = state;
+
+  // Interpolate the OTA gain over the swing
+  always_comb begin
+    volts = state * reference;
+    if (volts <= -settings.swing_v) gain_db = settings.gain_neg_db;
+    else if (volts >= settings.swing_v) gain_db = settings.gain_pos_db;
+    else if (volts < 0.0)
+      gain_db = settings.gain_mid_db
+                + (settings.gain_neg_db - settings.gain_mid_db) * (-volts / settings.swing_v);
+    else
+      gain_db = settings.gain_mid_db
+                + (settings.gain_pos_db - settings.gain_mid_db) * (volts / settings.swing_v);
+  end
+
+  // Derive the leak from the gain
+  always_comb begin
+    gain = 10.0 ** (gain_db / 20.0);
+    if (gain_db >= IDEAL_GAIN_DB) leak = 1.0;
+    else
+      leak = (1.0 + (1.0 + settings.parasitic_ratio) / gain)
+             / (1.0 + (1.0 + settings.sum_ratio + settings.parasitic_ratio) / gain);
+  end
+
+  // Form the charge step and its transfer error
+  assign first_dac = first_bit ? FIRST_DAC_GAIN : -FIRST_DAC_GAIN;
+  assign second_dac = second_bit ? SECOND_DAC_GAIN : -SECOND_DAC_GAIN;
+  assign step = INPUT_GAIN * signal - first_dac - second_dac;
+  assign step_volts = step * reference;
+  assign transfer_error = step * (settings.transfer_1 - 1.0
+                                  + settings.transfer_3 * step_volts * step_volts);
+
+  // Refer the OTA offset and noise to the output
+  assign offset_term = settings.sum_ratio * settings.offset_v / reference;
+  assign noise_term = settings.sum_ratio * settings.noise_v * noise / reference;
+
+  // Update v = a(v) v + s (t1 + t3 s^2) + offset + noise
+  // The step goes in term by term and its error after it, so that ideal
+  // settings add only exact zeros to the ideal equation.
+  always @(posedge clk) begin
+    if (load) state <= load_level;
+    else
+      state <= leak * state + INPUT_GAIN * signal - first_dac - second_dac + transfer_error
+               + offset_term + noise_term;
+  end
+
+endmodule

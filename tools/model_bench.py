@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""Model bench: calibrated SNDR from block parameters"""
+import contextlib
+import os
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_params  # noqa: E402
+import model_sim  # noqa: E402
+import params  # noqa: E402
+
+FORCED_GAIN_DB = 36.0
+DEFAULT_SEED = 1
+SNDR_YIELD_DB = 70.0
+
+
+class BenchError(Exception):
+    pass
+
+
+def progress(text):
+    print(f"model_bench: {text}", file=sys.stderr, flush=True)
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this from a signoff command bench")
+    return value
+
+
+def finite_gain_factor(gain_db, sum_ratio, parasitic_ratio):
+    """Static transfer of a delaying integrator whose OTA has this DC gain."""
+    return 1.0 / (1.0 + (1.0 + sum_ratio + parasitic_ratio) / 10 ** (gain_db / 20))
+
+
+def forced_gain(params_set, gain_db=FORCED_GAIN_DB):
+    """The same parameters with the first OTA's gain forced at every level.
+
+    The measured transfer ratio holds the static error of the bench's own gain,
+    so it is rescaled by the finite-gain factor at the forced gain over that at
+    the measured mid-scale gain.
+    """
+    forced = dict(params_set)
+    ratios = (params_set["int1_sum_ratio"], params_set["int1_parasitic_ratio"])
+    forced["int1_transfer_1"] = params_set["int1_transfer_1"] * (
+        finite_gain_factor(gain_db, *ratios) / finite_gain_factor(params_set["int1_gain_mid_db"], *ratios))
+    for level in ("mid", "neg", "pos"):
+        forced[f"int1_gain_{level}_db"] = gain_db
+    return forced
+
+
+def block_parameters(run_dir):
+    """Run the fixtures at the corner and seed signoff set, and map them to the model."""
+    temp = float(setting("SIGNOFF_TEMP"))
+    with open(setting("SIGNOFF_NETLIST")) as handle:
+        netlist_text = handle.read()
+    result = params.run(os.path.join(run_dir, "params"), list(params.FIXTURES))
+    params_set = model_params.model_parameters(result["parameters"], netlist_text, temp)
+    model_sim.write_params(os.path.join(run_dir, "model_params.txt"), params_set)
+    return params_set, result["source"]
+
+
+def model_seed():
+    """Noise seed of the model: the mismatch sample's seed, else a fixed one."""
+    seed = os.environ.get("SIGNOFF_SEED")
+    return int(seed) if seed else DEFAULT_SEED
+
+
+def calibrated(params_set, folder, seed):
+    figures = model_sim.evaluate(params_set, folder, seed)
+    missing = [name for name in ("sndr_db", "hd3_dbc", "noise_db", "calibration_cycles", "calibration_k",
+                                 "calibration_loss_db", "best_k") if name not in figures]
+    if missing:
+        raise BenchError(f"the model gave no {', '.join(missing)}")
+    return figures
+
+
+def main():
+    started = time.monotonic()
+    try:
+        run_dir = setting("SIGNOFF_DIR")
+        progress(f"corner {os.environ.get('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
+        params_set, source = block_parameters(run_dir)
+        seed = model_seed()
+
+        # the model's own progress goes to stderr with the rest, stdout holds figures only
+        with contextlib.redirect_stdout(sys.stderr):
+            progress("calibrated run with the block parameters")
+            figures = calibrated(params_set, os.path.join(run_dir, "model"), seed)
+            progress(f"calibrated run with the first OTA at {FORCED_GAIN_DB:g} dB")
+            forced = calibrated(forced_gain(params_set), os.path.join(run_dir, "model_gain36"), seed)
+    except (BenchError, params.ParamsError, model_params.ModelParamsError, model_sim.ModelError) as error:
+        for line in str(error).splitlines():
+            progress(f"FAILED {line}")
+        return 1
+
+    printed = {
+        "sndr_db": figures["sndr_db"],
+        "hd3_dbc": figures["hd3_dbc"],
+        "noise_db": figures["noise_db"],
+        "calibration_cycles": figures["calibration_cycles"],
+        "calibration_k": figures["calibration_k"],
+        "calibration_loss_db": figures["calibration_loss_db"],
+        "best_k": figures["best_k"],
+        "sndr_best_db": figures["sndr_best_db"],
+        "sndr_gain36_db": forced["sndr_db"],
+        "calibration_k_gain36": forced["calibration_k"],
+        "calibration_loss_gain36_db": forced["calibration_loss_db"],
+        "sndr_70db_met": float(figures["sndr_db"] >= SNDR_YIELD_DB),
+    }
+    for name in ("int1_gain_mid_db", "int1_gain_pos_db", "int1_gain_neg_db", "int1_transfer_1", "int1_transfer_3",
+                 "int1_parasitic_ratio", "int1_noise_v", "int2_transfer_1", "cmp1_offset_v", "cmp2_offset_v"):
+        printed[name] = params_set[name]
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    progress(f"done in {time.monotonic() - started:.0f} s ({source} cells)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+"""Modulator bench on transistors, with the model beside it"""
+import contextlib
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_params  # noqa: E402
+import model_sim  # noqa: E402
+import modulator_post as post  # noqa: E402
+import params  # noqa: E402
+
+ROOT = params.ROOT
+DECK = os.path.join(ROOT, "benches", "modulator.sp")
+TRANSISTOR_MINUTES = 30
+REPLAY_FIRST, REPLAY_LAST = post.CHECK_FIRST, post.CHECK_LAST
+PERIOD_NS = 100.0
+FIRST_EDGE_NS = 50.0
+MODEL_SEED = 1
+
+
+class BenchError(Exception):
+    pass
+
+
+def progress(text):
+    print(f"modulator_bench: {text}", file=sys.stderr, flush=True)
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this from a signoff command bench")
+    return value
+
+
+def reset_release_ns(deck_text):
+    """Time at which the deck's rst_n source starts to rise, in ns."""
+    match = re.search(r"(?im)^vreset\s+rst_n\s+0\s+pwl\(\s*0\s+0\s+([\d.]+)u\s+0\s", deck_text)
+    if not match:
+        raise BenchError("the modulator deck has no 'vreset rst_n 0 pwl(0 0 Tu 0 ...' line")
+    return float(match[1]) * 1000.0
+
+
+def edges_before(release_ns, first_ns=FIRST_EDGE_NS, period_ns=PERIOD_NS):
+    """Rising clock edges of the run that come before the reset release."""
+    if release_ns <= first_ns:
+        return 0
+    return int(np.floor((release_ns - first_ns) / period_ns)) + 1
+
+
+def compose(run_dir, header_path, netlist_path):
+    with open(header_path) as handle:
+        header_text = handle.read()
+    with open(netlist_path) as handle:
+        netlist_text = handle.read()
+    text = params.compose_deck(DECK, header_path, netlist_path, header_text, netlist_text)
+    text = text.replace("$ROOT", ROOT)
+    path = os.path.join(run_dir, "run.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path, netlist_text
+
+
+def finish_transistors(process, log_path, started):
+    try:
+        output, _ = process.communicate(timeout=max(1.0, TRANSISTOR_MINUTES * 60 - (time.monotonic() - started)))
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise BenchError(f"the transistor run passed {TRANSISTOR_MINUTES} minutes")
+    with open(log_path, "w") as handle:
+        handle.write(output)
+    progress(f"transistor run finished in {time.monotonic() - started:.0f} s")
+    failures = params.simulator_failures(output)
+    if failures:
+        raise BenchError(f"ngspice failed ({'; '.join(failures[:3])}), see {log_path}")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited with {process.returncode}, see {log_path}")
+
+
+def replay_lines(states, bits, input_volts, index, first=REPLAY_FIRST):
+    """Replay file of one cycle: the run's states at its start, then its input and bits."""
+    names = ["i1", "i2", "i3", "i4"]
+    cycle = first + index
+    y1 = int(bits["y1"][index] > 0)
+    y2 = int(bits["y2"][index] > 0)
+    return (f"start {cycle} " + " ".join(f"{states[name][index]:.17g}" for name in names) + "\n"
+            + f"{cycle} {input_volts:.17g} {y1} {y2}\n")
+
+
+def replay_cycles(params_set, folder, states, bits, input_volts):
+    """Each cycle's outputs from the model's equations, started from the run's own states."""
+    predicted = []
+    for index in range(len(states["i1"]) - 1):
+        text = replay_lines(states, bits, input_volts, index)
+        outputs = model_sim.replay(params_set, os.path.join(folder, f"cycle_{REPLAY_FIRST + index}"), text)
+        if len(outputs) != 1:
+            raise BenchError(f"the replay of cycle {REPLAY_FIRST + index} gave {len(outputs)} rows")
+        predicted.append(np.asarray(outputs[0], dtype=float))
+    return np.array(predicted)
+
+
+def deck_power_mw(log_path):
+    """The supply power that the deck prints."""
+    with open(log_path) as handle:
+        values = re.findall(r"(?m)^power_mw\s*=\s*(\S+)\s*$", handle.read())
+    if len(values) != 1:
+        raise BenchError(f"{log_path} holds {len(values)} 'power_mw = number' lines, one expected")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise BenchError(f"{log_path}: power_mw is not a number: {values[0]}")
+
+
+def replay_errors_pct(states, replayed, vref=post.VREF):
+    """Largest difference of each integrator between the run and its replay, in % of vref."""
+    errors = {}
+    for index, name in enumerate(["i1", "i2", "i3", "i4"]):
+        measured = np.asarray(states[name][1:])
+        model = np.asarray(replayed[:, index])
+        if measured.shape != model.shape:
+            raise BenchError(f"replay of {name} has {model.size} cycles where the run has {measured.size}")
+        errors[name] = float(np.max(np.abs(model - measured)) / vref * 100.0)
+    return errors
+
+
+def fit_leak_gain(states, bits, input_volts, name, vref=post.VREF):
+    """Least-squares leak a and gain b of v[n+1] = a v[n] + b step[n] over the run's cycles."""
+    gain, gain_y1, gain_y2 = post.GAINS[name]
+    feeds = {"i1": None, "i2": "i1", "i3": "i2", "i4": "i3"}
+    state = np.asarray(states[name])
+    source = np.full_like(state, input_volts) if feeds[name] is None else np.asarray(states[feeds[name]])
+    step = gain * source[:-1] - (gain_y1 * np.asarray(bits["y1"][:-1]) + gain_y2 * np.asarray(bits["y2"][:-1])) * vref
+    basis = np.column_stack([state[:-1], step])
+    (leak, factor), *_ = np.linalg.lstsq(basis, state[1:], rcond=None)
+    return float(leak), float(factor)
+
+
+def model_leak(params_set, n):
+    """The model's leak at mid-scale, from its OTA gain, sum of ratios and Cp/Ci."""
+    gain = 10 ** (params_set[f"int{n}_gain_mid_db"] / 20)
+    rho = params_set[f"int{n}_parasitic_ratio"]
+    total = params_set[f"int{n}_sum_ratio"]
+    return (1 + (1 + rho) / gain) / (1 + (1 + total + rho) / gain)
+
+
+def transistor_states(run_dir, input_fs, vdd):
+    """Integrator states at the end of cycles 100 to 200 and the bits held after each."""
+    sample_time, analog = post.read_analog(os.path.join(run_dir, "analog.txt"))
+    _, falling, period = post.clock_edges(sample_time, analog["clk"], vdd)
+    if falling.size - 1 < REPLAY_LAST:
+        raise BenchError(f"the run ends before cycle {REPLAY_LAST}")
+    ends = falling[REPLAY_FIRST - 1:REPLAY_LAST]
+    states = {name: post.sample(sample_time, analog[name], ends - 1e-9) for name in post.GAINS}
+    bits = {}
+    for name in ("y1", "y2"):
+        level = post.sample(sample_time, analog[name], ends + 0.45 * period)
+        bits[name] = np.where(level > vdd / 2, 1.0, -1.0)
+    return states, bits
+
+
+def model_figures(run_dir, params_set, deck_text, input_fs, states, bits, transistor_dfast):
+    figures = {}
+
+    # model word at the transistors' cycle 200, same logic cycle after reset
+    logic_cycle = post.CHECK_LAST - edges_before(reset_release_ns(deck_text))
+    record = model_sim.run(params_set, os.path.join(run_dir, "model"), input="dc", level=input_fs,
+                           cycles=logic_cycle + 1, k_force=0, seed=MODEL_SEED, noise=True)
+    model_dfast = model_sim.dfast_at(record, logic_cycle) / post.DFAST_FULL_SCALE
+    figures["model_dfast_fs"] = model_dfast
+    figures["transistor_dfast_fs"] = transistor_dfast
+    figures["model_err_pct_fs"] = abs(model_dfast - transistor_dfast) * 100.0
+
+    # cycles 100 to 200 through the model's integrator equations, each from the run's own states
+    replayed = replay_cycles(params_set, os.path.join(run_dir, "replay"), states, bits, input_fs * post.VREF)
+    errors = replay_errors_pct(states, replayed)
+    for name, value in errors.items():
+        figures[f"replay_err_{name}_pct"] = value
+    figures["replay_err_max_pct"] = max(errors.values())
+
+    # leak and gain of INT1 and INT2 from the run, beside the block benches'
+    for n, name in ((1, "i1"), (2, "i2")):
+        leak, factor = fit_leak_gain(states, bits, input_fs * post.VREF, name)
+        figures[f"int{n}_leak_fit"] = leak
+        figures[f"int{n}_gain_fit"] = factor
+        figures[f"int{n}_leak_bench"] = model_leak(params_set, n)
+        figures[f"int{n}_gain_bench"] = params_set[f"int{n}_transfer_1"]
+    return figures
+
+
+def main():
+    try:
+        run_dir = setting("SIGNOFF_DIR")
+        header_path = setting("SIGNOFF_HEADER")
+        netlist_path = setting("SIGNOFF_NETLIST")
+        try:
+            input_fs = float(setting("SIGNOFF_INPUT_FS"))
+            vdd = float(setting("SIGNOFF_VDD"))
+            temp = float(setting("SIGNOFF_TEMP"))
+        except ValueError as error:
+            raise BenchError(f"bad bench setting: {error}")
+        os.makedirs(run_dir, exist_ok=True)
+        deck_path, netlist_text = compose(run_dir, header_path, netlist_path)
+        with open(DECK) as handle:
+            deck_text = handle.read()
+
+        # transistors in the background, the block fixtures meanwhile
+        progress(f"transistor run started at {os.environ.get('SIGNOFF_CORNER')}, input {input_fs} FS")
+        started = time.monotonic()
+        log_path = os.path.join(run_dir, "run.log")
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck_path], cwd=run_dir,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+        try:
+            result = params.run(os.path.join(run_dir, "params"), list(params.FIXTURES))
+        except params.ParamsError:
+            process.kill()
+            raise
+        params_set = model_params.model_parameters(result["parameters"], netlist_text, temp)
+        finish_transistors(process, log_path, started)
+
+        figures = {"power_mw": deck_power_mw(log_path)}
+        figures.update(post.figures(run_dir, input_fs, vdd))
+        words = post.read_trace(os.path.join(run_dir, "logic_trace.txt"))
+        states, bits = transistor_states(run_dir, input_fs, vdd)
+        with contextlib.redirect_stdout(sys.stderr):
+            figures.update(model_figures(run_dir, params_set, deck_text, input_fs, states, bits,
+                                         post.dfast_at(words, post.CHECK_LAST)))
+    except (BenchError, post.BenchError, params.ParamsError, model_params.ModelParamsError,
+            model_sim.ModelError) as error:
+        for line in str(error).splitlines():
+            progress(f"FAILED {line}")
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    progress("done")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
