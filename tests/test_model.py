@@ -406,3 +406,16 @@ def test_calibration_lands_on_the_best_code(binary, tmp_path):
     record = model_sim.read_record(tmp_path / "calibrated.record", LENGTH)
     assert np.all(record["k"] == result["calibration_k"])
     assert np.all(record["cal_done"] == 1)
+
+
+def test_calibration_loss_is_judged_on_the_noisy_bits(binary, tmp_path):
+    print("a code forced away from the best loses SNDR on the same noisy record")
+    params = dict(gain36_params(), int1_noise_v=3e-4)
+    result = model_sim.evaluate(params, tmp_path, seed=2, k_force=-10)
+    assert result["best_k"] > 0
+    assert result["calibration_loss_db"] == pytest.approx(result["sndr_at_best_k_db"] - result["sndr_db"])
+    assert result["calibration_loss_db"] > 1.0
+    print("the best code itself loses nothing")
+    result = model_sim.evaluate(params, tmp_path, seed=2, k_force=result["best_k"])
+    assert result["calibration_loss_db"] == 0.0
+    assert result["calibration_loss_noiseless_db"] == 0.0

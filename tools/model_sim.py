@@ -435,6 +435,15 @@ def evaluate(params, folder, seed, k_force=None, level=TONE_LEVEL, tone_bin=TONE
                 tone_bin=tone_bin, k_force=0, keep=keep_records)
     sweep = code_sweep(quiet["y0"], quiet["u"], quiet["v"], tone_bin, RECORD_CYCLES)
     best_k, best_db = best_code(sweep)
+
+    # The loss is judged on the calibrated run's own bits, with their noise: the
+    # exhaustive noiseless search only names the best code. A calibrated word
+    # that beats the best code's counts as no loss.
+    rebuilt = 1e6 * record["y0"].astype(float) + 2000.0 * calibration_k * record["u"] + calibration_k**2 * record["v"]
+    if not np.array_equal(rebuilt, record["word"].astype(float)):
+        raise ModelError("the logic's word differs from 10^6 Y0 + 2000 k U + k^2 V at the calibrated code")
+    at_best = sndr(1e6 * record["y0"].astype(float) + 2000.0 * best_k * record["u"] + best_k**2 * record["v"],
+                   tone_bin, RECORD_CYCLES)["sndr_db"]
     result = {
         "sndr_db": figures["sndr_db"],
         "snr_db": figures["snr_db"],
@@ -445,7 +454,9 @@ def evaluate(params, folder, seed, k_force=None, level=TONE_LEVEL, tone_bin=TONE
         "best_k": best_k,
         "sndr_best_db": best_db,
         "sndr_noiseless_db": sweep[calibration_k],
-        "calibration_loss_db": best_db - sweep[calibration_k],
+        "sndr_at_best_k_db": at_best,
+        "calibration_loss_db": max(0.0, at_best - figures["sndr_db"]),
+        "calibration_loss_noiseless_db": best_db - sweep[calibration_k],
         "sndr_by_code": sweep,
     }
     progress(f"sndr {result['sndr_db']:.2f} dB, hd3 {result['hd3_dbc']:.1f} dBc, "
