@@ -108,7 +108,7 @@ signoff: build
 crossings: build
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) tools/crossings.py
 
-# logic through the stock OpenROAD flow on 2 cores, routed and timed in build/flow
+# logic through the stock OpenROAD flow on 4 threads, routed and timed in build/flow
 .PHONY: flow
 flow:
 	python3 tools/flow.py --out build/flow

@@ -180,3 +180,11 @@ At ss_cold the search picked k = 1 where the exhaustive noiseless search found k
 Forced first-OTA gain
 ---------------------
 With only the gains lowered to 36 dB, the model kept the bench's transfer ratio, which holds the static error of a 60 dB OTA, and read 88 dB noiseless. The forced-gain run now scales transfer_1 by the finite-gain factor at 36 dB over that at the measured gain, so the second-order term that no code removes is in the figure.
+
+Synthesis time of the routed logic
+----------------------------------
+With the flow's stock Kogge-Stone adder map, synthesis of the logic with its shared 32 x 27 multiplier took 4.6 minutes, almost all in ABC, and the whole flow 18.5 to 21.3 minutes on two threads. The flow now maps multipliers with Yosys's Booth option instead. Synthesis then took 25 s, and the routed logic has 11,088 cells of 118,042 um2 (from 15,513 cells of 146,798 um2), no DRC or antenna violation, 3.81 ns of setup slack at the slow corner (from 33.06 ns, the Booth multiplier being slower) and 0.205 ns of hold slack at the fast corner, from one run of tools/flow.py outside CI. Detailed routing still took most of that run's 20.1 minutes on two threads, so the flow now routes on four.
+
+CI time of the first whole run
+------------------------------
+The first CI run with the model, the logic bench and the flow took 52.6 minutes and 242 core-minutes on a machine shared with other runs. The 40 mismatch samples took 7,213 s of one thread and the six modulator runs 3,853 s, and the flow started 24 minutes into the run, after the rows ahead of it. The mismatch samples now leave out INT1's step bench and take INT1's transfer from the finite-gain factor of the sample's own OTA1 gain, which moved the model's SNDR by 0.02 dB at ss_hot and fs_hot. The modulator bench leaves out the same step bench and the comparator bench, because its replay runs on the transistors' own bits and its cycle-200 word barely moves with comparator offsets or INT1's transfer.

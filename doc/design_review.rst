@@ -16,12 +16,12 @@ The plan was reviewed before any circuit was drawn, by reading, hand calculation
      - With an ideal modulator at -6 dBFS, a sinc3/32 output reads 62 to 63 dB against 87.8 dB at full rate, because the cancelled noise (1 - z^-1)^4 folds into the band.
      - Blocker
      - The converter output dout is sinc5/32. A sinc3/32 word (dfast) serves over-current detection and the cycle-200 comparison.
-     - The logic tests compare dout and dfast bit for bit with an integer reference. The SNDR figure itself is computed by the model bench, which is not built yet.
+     - The logic tests compare dout and dfast bit for bit with an integer reference. The logic bench checks that dout's SNDR on the ideal model is at least the full-rate figure less 1 dB (98.6 against 86.6 dB), and the model bench computes every SNDR from the full-rate word.
    * - R2
      - Trying one pole code after another on sinc3 words picked codes from -29 to +31, with losses up to 17.8 dB.
      - Blocker
      - Every code is scored on the same bits through three sinc5/32 chains (Y0, U, V) and a quartic cost over 1,900 words. The search input is 0.05 FS, never zero.
-     - The three-chain form is in the logic now. The search and its calibration_loss bench are not built yet and are listed as pending.
+     - The search is in the logic. The model bench runs it at every corner and at 36 dB first-OTA gain against an exhaustive noiseless search (calibration_loss, worst 0.07 dB at ss_cold in the CI run of db37100), and the logic bench checks its pick at 36, 42 and 50 dB and two seeds.
    * - R3
      - A standard PMOS pair at ss, -40 C with a 0.45 V input common mode has -0.05 to +0.07 V of tail headroom.
      - Blocker
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, by reading, hand calculation
      - With all four OTAs at 36 dB, calibrated quantisation plus leakage falls to 75.6 to 76.8 dB and the total below 72 dB.
      - Major
      - OTA2 and OTA3 hold at least 45 dB over their own swing at every corner.
-     - ota_loops prints the OTA2 and OTA3 gains at every corner, held at 45 dB by the project rows ota2_gain and ota3_gain. The model that takes them is not built yet.
+     - ota23_dc measures the OTA2 and OTA3 gains at every corner, held at 45 dB by the project rows ota2_gain and ota3_gain, and the model takes them with the measured transfer ratios of all four integrators. sndr_gain36 reads 72.2 dB at ss_hot. A run with OTAs 2 to 4 at the 45 dB floor was not made.
    * - R5
      - Standard-Vt transmission gates at ss, -40 C conduct only below threshold between 0.85 and 1.0 V.
      - Major
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn, by reading, hand calculation
      - The plan's own lines sum to 74.9 dB at tt against the 76 dB stretch row.
      - Minor
      - The stretch budget takes 78 dB thermal and 85 dB distortion.
-     - The model bench at tt, not built yet.
+     - The model bench at tt prints noise_db (73.9 dB) and hd3_dbc (-96 dBc) beside sndr_db. The stretch row is missed at 73.1 dB, because the thermal term falls short of the 78 dB budget.
    * - R8
      - Five modulator runs, 40 mismatch samples, four model runs, the decks and the faults come to 110 to 235 core-minutes against 240.
      - Minor
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was drawn, by reading, hand calculation
      - Sinc5/32 is 3 dB down at about 64 kHz and 19.6 dB down at 156.25 kHz. SNDR read on dout understates in-band white noise by about 3.7 dB and first-order leakage by about 8 dB, so a modulator limited to 69 dB by thermal noise reads 72.7 dB.
      - Major
      - Every SNDR figure is computed from the full-rate cancelled word, integrated flat to 156.25 kHz, with a tone whose third harmonic lies in the band.
-     - The rule is part of the model bench's description. The model is not built yet, so the case stands on the pending list.
+     - The model bench computes SNDR from the full-rate word flat to 156.25 kHz with a -6 dBFS tone at bin 101 of 65,536 (15.4 kHz), whose third harmonic is in band.
    * - C2
      - A stuck y2, or swapped y1 DAC wires in INT3, leaves a DC conversion within 0.1 % FS, so the conversion and agreement rows pass with a dead second stage.
      - Major
@@ -71,12 +71,12 @@ The plan was reviewed before any circuit was drawn, by reading, hand calculation
      - If phase 1 were made from clk high, the bits would change just after the rising edge that also captures them, and the capture would race the comparators.
      - Major
      - Phase 2 is made from clk high. The comparators decide when phase 2 ends, so the bits change after the falling edge and the logic captures them on the rising edge. The flow constrains y1 and y2 with the comparator's simulated least and greatest delays.
-     - The modulator bench prints capture_margin_ns, the least time between a change of y1 or y2 and the nearest rising clock edge, held at 20 ns or more by the project row capture_margin at every corner. The flow script is not built yet, so its input constraint stands on the pending list.
+     - The modulator bench prints capture_margin_ns, held at 20 ns or more by the project row capture_margin at every corner. The flow constrains y1 and y2 from the falling clock edge with the comparator bench's least and greatest decision times plus the clock generator's strobe delay (2.89 and 8.00 ns, flow/io_delays.sdc, generated by tools/comparator_delays.py).
    * - C4
      - Only INT1 has a settling bench. INT2 transferring 10 % too little charge at ss_hot leaves 0.1 (1 - z^-1)^2 E1 in the output and takes the total to about 69.6 dB, unseen by the conversion row.
      - Major
      - Full-scale step benches for INT2 to INT4 with their real switches and loads at every corner, whose linear and slewing errors feed the model.
-     - int_steps runs INT2 to INT4 in a chain with their real switches, clocks, comparators and loads at every corner, and prints each one's transfer error and its settling at 40 ns. The project rows int_transfer, int2_transfer and int_settling hold the transfer errors at 1 % (INT2 at 0.5 %) and the settling at 0.5 %. Feeding these errors into the model waits for the model.
+     - int_steps runs INT2 to INT4 in a chain with their real switches, clocks, comparators and loads at every corner, and prints each one's transfer error and its settling at 40 ns. The project rows int_transfer, int2_transfer and int_settling hold the transfer errors at 1 % (INT2 at 0.5 %) and the settling at 0.5 %, and the model takes the transfer ratios of INT2 to INT4 from it. The planted fault that doubles INT2's sampling array fails sndr_gain36.
 
 Review of the first cut
 -----------------------
@@ -141,17 +141,17 @@ The first-cut netlists, benches, post-processing, logic and documents were read,
      - The logic tests passed with shortened sinc5 chains and a truncated k product.
      - Major
      - Full-scale streams, extreme k and a direct H2 reference.
-     - Not built yet, listed as pending (logic_bench).
+     - tests/test_logic.py checks full-scale and worst-case streams at k = -32 and 31 bit for bit against a direct H2 reference, and the leaky-stage answer (95.7, 75.3 and 69.4 dB at k = 10, 0 and -10). The logic bench checks dout against its own direct reference at four codes.
    * - F11
      - Scaling, latency and the valid pulse of dout and dfast were written nowhere.
      - Major
      - A ports table of the logic.
-     - The datasheet, not written yet, listed as pending.
+     - The datasheet's logic ports and output words tables, with widths, full scales, update edges, the valid pulse and the droop. The design notes correct the latency to z^-6 at the logic.
    * - F12
      - rst_n released 1,322 flops asynchronously, and the three word-rate multipliers took 29 % of the area.
      - Minor
      - A two-flop reset synchroniser and one shared multiplier.
-     - Not built yet, listed as pending (logic_bench).
+     - Both are in the logic. The logic bench's Icarus reset test finds no unknown output, and the routed logic has no violation and no negative slack.
 
 Review of the revised plan
 --------------------------
@@ -169,7 +169,7 @@ Review of the revised plan
      - The cycle-200 agreement row barely depends on the model: A1 must fall to 28 dB before it moves by 1 %.
      - Major
      - A project row replays the transistor run's input and bits through the model's integrator equations from cycle 100 to 200.
-     - The model, not built yet (pending as model).
+     - The modulator bench runs the model's equations one cycle from the transistors' own states over cycles 100 to 200 (replay_check, 0.45 % of Vr at most, against 1 %) and prints INT1 and INT2 leak and gain fitted from the run beside the block benches'.
    * - P2
      - One circuit holding every fixture simulates all of them in every transient, 211 to 590 core-minutes for 40 samples.
      - Blocker for the CI budget
@@ -179,19 +179,19 @@ Review of the revised plan
      - A deck's post script gets no $SIGNOFF_HEADER, so the modulator deck cannot run the parameter script.
      - Major
      - The modulator bench becomes a command bench that lists its cells.
-     - Waits for the model (pending as agreement).
+     - The modulator bench is a command bench that lists its cells and prints model_err_pct_fs (0.195 % FS at most).
    * - P4
      - OTA noise integrated over the band alone misses folding, 10.3 dB more in band.
      - Major
      - .noise integrated over the closed-loop band in each phase, 1/OSR of it in band, plus the in-band 1/f part.
-     - The model, not built yet.
+     - int1_noise integrates OTA1's output noise in the transfer phase above and inside the band, and the model takes the first over 32 and the second whole. Only the first integrator's OTA is simulated, and the others carry kT/C (pending as model_noise_ota2_ota3).
    * - P5
      - The model's only nonlinearity was A(v), so a circuit with HD3 of -78 dBc would pass.
      - Major
      - A level-dependent transfer error fitted to steps of three or more sizes up to the swing limit.
-     - int1_step and int_steps print the transfer error of each step size with its end level; the model's fit is not built yet.
+     - The model fits an odd polynomial to the steps of int1_step and int_steps, keeping the cubic where it stands out of the scatter, and prints hd3_dbc (-95.6 dBc at most).
    * - P6
      - Multiplying the measured transfer ratio by b(A) counts the finite-gain error twice.
      - Minor
      - The model takes the measured ratio in place of b(A).
-     - The model, not built yet.
+     - The model's integrator takes transfer_1 from the step benches and the leak alone from A. The forced 36 dB run rescales the ratio by the finite-gain factors.

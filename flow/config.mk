@@ -12,6 +12,10 @@ export SYNTH_HDL_FRONTEND = slang
 export ABC_AREA = 1
 export ABC_CLOCK_PERIOD_IN_PS = 100000
 
+# Booth multipliers in place of the stock Kogge-Stone adder map, which took ABC
+# over four minutes on the shared multiplier for no needed speed.
+export SYNTH_OPERATIONS_ARGS = -booth
+
 # Repair at both Liberty corners
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast

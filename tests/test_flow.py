@@ -148,6 +148,11 @@ def test_garbled_drc_report_fails():
         flow.parse_drc_report(read_case("flow_drc_garbled.rpt"))
 
 
+def test_drc_report_of_something_else_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_drc_report("Segmentation fault\n" + read_case("flow_drc_moved_cell.rpt"))
+
+
 # check session
 
 def test_checks_known_answer():
@@ -190,6 +195,16 @@ def test_negative_slack_keeps_its_sign():
 def test_timing_missing_garbled_or_untimed_fails(text):
     with pytest.raises(flow.FlowError):
         flow.parse_timing(text)
+
+
+@pytest.mark.parametrize("warning", [
+    "[WARNING STA-0366] port 'y1' not found.",
+    "Warning: There are 2 unconstrained endpoints.",
+    "[ERROR STA-0340] cannot open 'io_delays.sdc'.",
+])
+def test_timing_with_a_warning_fails(warning):
+    with pytest.raises(flow.FlowError):
+        flow.parse_timing(warning + "\n" + read_case("flow_timing_slow.log"))
 
 
 @pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])

@@ -160,3 +160,15 @@ def test_parameters_fail_without_a_figure():
     records = [record for record in records_from_cases() if record["figure"] != "noise_wide_uv"]
     with pytest.raises(model_params.ModelParamsError, match="int1_noise.noise_wide_uv"):
         model_params.model_parameters(records, NETLIST, 27.0)
+
+
+def test_parameters_without_the_int1_steps_or_comparators():
+    print("INT1 takes the finite-gain factor of its own gain, the comparators no offset")
+    records = [record for record in records_from_cases() if record["bench"] not in ("int1_step", "comparator")]
+    result = model_params.model_parameters(records, NETLIST, 105.0, int1_steps=False, comparators=False)
+    gain = 10 ** (result["int1_gain_mid_db"] / 20)
+    assert result["int1_transfer_1"] == pytest.approx(1 / (1 + (1.25 + result["int1_parasitic_ratio"]) / gain))
+    assert result["int1_transfer_3"] == 0.0
+    assert result["cmp1_offset_v"] == result["cmp2_offset_v"] == 0.0
+    with pytest.raises(model_params.ModelParamsError, match="int1_step"):
+        model_params.model_parameters(records, NETLIST, 105.0, comparators=False)

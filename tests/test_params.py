@@ -230,7 +230,7 @@ def test_run_outside_a_command_bench_fails(bench, monkeypatch, capsys):
 
 # mismatch bench
 
-def test_mismatch_prints_the_model_figures(bench, capsys):
+def test_mismatch_prints_the_model_figures(bench, capsys, tmp_path):
     bench()
     assert mismatch.main() == 0
     captured = capsys.readouterr()
@@ -243,10 +243,11 @@ def test_mismatch_prints_the_model_figures(bench, capsys):
     assert float(printed["comparator1_offset_mv"]) == pytest.approx(2.15)
     assert float(printed["comparator2_offset_mv"]) == pytest.approx(-1.4)
     assert float(printed["comparator_errors"]) == 0
-    assert float(printed["int1_transfer_3_pct"]) == pytest.approx(-0.971)
+    print("a sample runs no INT1 step bench")
+    assert not any(name.startswith("int1_transfer") for name in printed)
+    assert not (tmp_path / "run" / "int1_step").exists()
     assert float(printed["int2_level_2_v"]) == pytest.approx(0.357)
     assert float(printed["int4_transfer_err_pct"]) == pytest.approx(0.414082)
-    assert "int1_transfer_4_pct" not in printed
     print("the model ran on these parameters")
     assert 40 < float(printed["sndr_db"]) < 100
     assert float(printed["sndr_70db_met"]) == float(float(printed["sndr_db"]) >= 70)

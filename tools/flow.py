@@ -53,6 +53,9 @@ read_sdc {sdc}
 set_propagated_clock [all_clocks]
 read_spef {spef}
 
+# Warn of unclocked or unconstrained paths
+check_setup -verbose
+
 # Report the worst paths
 report_checks -path_delay max -group_path_count 3 -digits 3 -format full_clock_expanded > {paths}
 report_checks -path_delay min -group_path_count 3 -digits 3 -format full_clock_expanded >> {paths}
@@ -124,6 +127,9 @@ def parse_checks(text):
 
 def parse_timing(text):
     """Return setup and hold slack in ns from one corner's timing log."""
+    for line in text.splitlines():
+        if re.match(r"\[?(warning|error)", line.strip(), re.I):
+            raise FlowError(f"the timing session warned: {line.strip()}")
     values = tagged_values(text, "flow_timing")
     for name in ("setup_slack_ns", "hold_slack_ns"):
         if name not in values:
@@ -195,7 +201,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", type=pathlib.Path,
                         help="run folder; default $SIGNOFF_DIR")
-    parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--cores", type=int, default=4)
     args = parser.parse_args()
 
     # Prepare the run folder

@@ -39,11 +39,15 @@ MODEL_FIGURES = [
 
 # model figure, fixture, fixture figure, one for each step size n
 MODEL_STEPS = [
-    ("int1_transfer_{n}_pct", "int1_step", "transfer_{n}_pct"),
-    ("int1_level_{n}_v", "int1_step", "level_{n}_v"),
     ("int2_transfer_{n}_pct", "int_steps", "transfer2_{n}_pct"),
     ("int2_level_{n}_v", "int_steps", "level2_{n}_v"),
 ]
+
+
+# The step bench of INT1 is left out of a sample, whose INT1 transfer is then the
+# finite-gain factor of its own OTA1 gain: its unit capacitors match to about 0.02 %,
+# and at ss_hot and fs_hot the two ways moved the model's SNDR by 0.02 dB.
+FIXTURES = [name for name in params.FIXTURES if name != "int1_step"]
 
 
 def progress(text):
@@ -75,14 +79,14 @@ def main():
         if not out:
             raise params.ParamsError("SIGNOFF_DIR is not set: run this from a signoff command bench")
         progress(f"sample at {os.environ.get('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
-        result = params.run(out, list(params.FIXTURES))
+        result = params.run(out, FIXTURES)
         figures = model_figures(result["parameters"])
 
         # calibrated model on this sample's parameters
         with open(model_bench.setting("SIGNOFF_NETLIST")) as handle:
             netlist_text = handle.read()
         params_set = model_params.model_parameters(result["parameters"], netlist_text,
-                                                   float(model_bench.setting("SIGNOFF_TEMP")))
+                                                   float(model_bench.setting("SIGNOFF_TEMP")), int1_steps=False)
         model_sim.write_params(os.path.join(out, "model_params.txt"), params_set)
         with contextlib.redirect_stdout(sys.stderr):
             model = model_bench.calibrated(params_set, os.path.join(out, "model"), model_bench.model_seed())

@@ -30,11 +30,6 @@ def setting(name):
     return value
 
 
-def finite_gain_factor(gain_db, sum_ratio, parasitic_ratio):
-    """Static transfer of a delaying integrator whose OTA has this DC gain."""
-    return 1.0 / (1.0 + (1.0 + sum_ratio + parasitic_ratio) / 10 ** (gain_db / 20))
-
-
 def forced_gain(params_set, gain_db=FORCED_GAIN_DB):
     """The same parameters with the first OTA's gain forced at every level.
 
@@ -45,7 +40,8 @@ def forced_gain(params_set, gain_db=FORCED_GAIN_DB):
     forced = dict(params_set)
     ratios = (params_set["int1_sum_ratio"], params_set["int1_parasitic_ratio"])
     forced["int1_transfer_1"] = params_set["int1_transfer_1"] * (
-        finite_gain_factor(gain_db, *ratios) / finite_gain_factor(params_set["int1_gain_mid_db"], *ratios))
+        model_params.finite_gain_factor(gain_db, *ratios)
+        / model_params.finite_gain_factor(params_set["int1_gain_mid_db"], *ratios))
     for level in ("mid", "neg", "pos"):
         forced[f"int1_gain_{level}_db"] = gain_db
     return forced

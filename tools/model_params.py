@@ -160,8 +160,18 @@ def sampled_kt_c(temp_c, capacitance):
     return math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) / capacitance)
 
 
-def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT, "spice")):
-    """The model's parameter set from one run of the fixtures at one corner and seed."""
+def finite_gain_factor(gain_db, sum_ratio, parasitic_ratio):
+    """Static transfer of a delaying integrator whose OTA has this DC gain."""
+    return 1.0 / (1.0 + (1.0 + sum_ratio + parasitic_ratio) / 10 ** (gain_db / 20))
+
+
+def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT, "spice"), int1_steps=True,
+                     comparators=True):
+    """The model's parameter set from one run of the fixtures at one corner and seed.
+
+    Without int1_steps, INT1's transfer is the finite-gain factor of its own OTA's
+    mid-scale gain, and without comparators the comparators have no offset.
+    """
     found = {(record["bench"], record["figure"]): record["value"] for record in records}
 
     def figure(bench, name):
@@ -203,6 +213,11 @@ def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT,
         4: ("int_steps", "ideal4_{n}_v", "transfer4_{n}_pct"),
     }
     for n, (bench, ideal_name, transfer_name) in steps.items():
+        if n == 1 and not int1_steps:
+            params["int1_transfer_1"] = finite_gain_factor(params["int1_gain_mid_db"], SUM_RATIOS[1],
+                                                           params["int1_parasitic_ratio"])
+            params["int1_transfer_3"] = 0.0
+            continue
         ideal, transfer = step_series(found, bench, ideal_name, transfer_name)
         params[f"int{n}_transfer_1"], params[f"int{n}_transfer_3"] = fit_transfer(ideal, transfer)
 
@@ -212,6 +227,6 @@ def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT,
     for n in (2, 3, 4):
         params[f"int{n}_noise_v"] = sampled_kt_c(temp_c, FIRST_SAMPLING_CAPS[n])
 
-    params["cmp1_offset_v"] = figure("comparator", "offset1_mv") * 1e-3
-    params["cmp2_offset_v"] = figure("comparator", "offset2_mv") * 1e-3
+    params["cmp1_offset_v"] = figure("comparator", "offset1_mv") * 1e-3 if comparators else 0.0
+    params["cmp2_offset_v"] = figure("comparator", "offset2_mv") * 1e-3 if comparators else 0.0
     return params

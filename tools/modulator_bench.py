@@ -23,6 +23,10 @@ PERIOD_NS = 100.0
 FIRST_EDGE_NS = 50.0
 MODEL_SEED = 1
 
+# The cycle-200 word and the replay, which takes the transistors' own bits, barely move
+# with INT1's step transfer or the comparator offsets, so those two benches are left out.
+FIXTURES = [name for name in params.FIXTURES if name not in ("int1_step", "comparator")]
+
 
 class BenchError(Exception):
     pass
@@ -216,11 +220,12 @@ def main():
         process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck_path], cwd=run_dir,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
         try:
-            result = params.run(os.path.join(run_dir, "params"), list(params.FIXTURES))
+            result = params.run(os.path.join(run_dir, "params"), FIXTURES)
         except params.ParamsError:
             process.kill()
             raise
-        params_set = model_params.model_parameters(result["parameters"], netlist_text, temp)
+        params_set = model_params.model_parameters(result["parameters"], netlist_text, temp, int1_steps=False,
+                                                   comparators=False)
         finish_transistors(process, log_path, started)
 
         figures = {"power_mw": deck_power_mw(log_path)}

@@ -16,68 +16,56 @@ scree-cascade is a fourth-order 2-2 cascade switched-capacitor sigma-delta modul
 
 ## Results
 
-All figures below come from one CI run of `.ci/run` on a clean clone of commit c1f2a9b, on 23 December 2026 (ngspice 45, the kit's combined models, one thread a run). ota1 and int1_sc, the drawn first integrator, were simulated from their capacitance-only extraction, and every other cell from its hand-written SPICE with junction areas and estimated wire loads. The source column says which figures that covers: "extracted" means the first integrator is extracted and the bias, clock and switch cells around it are schematics; signoff prints such mixed runs as "met on the schematic". The value is the worst over the corners the row names (tt, ss_hot, ss_cold, fs_hot, ff_cold), and the corner column gives where it fell.
+The figures below come from one CI run of `.ci/run` on a clean clone of commit db37100, on 23 December 2026 (ngspice 45, the kit's combined models, one thread a run). ota1 and int1_sc, the drawn first integrator, were simulated from their capacitance-only extraction, and every other cell from its hand-written SPICE with junction areas and estimated wire loads. "Model" means the real-number model of `model/`, with its parameters from block benches that the same bench ran at the same corner (extracted first integrator). The value is the worst over the corners the row names (tt, ss_hot, ss_cold, fs_hot, ff_cold), and the corner column gives where it fell. The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the ports, the power-up sequence and every row at every corner, with the main plots.
 
 | Figure | Limit | Value | Worst corner | Source |
 |---|---|---|---|---|
-| OTA1 DC gain over +-0.72 V differential, least of 20 mV segments at 0, +-0.36 and +-0.72 V | at least 50 dB | 54.66 dB | fs_hot | extracted |
+| Calibrated SNDR, -6 dBFS tone, 156.25 kHz | at least 72 dB | 72.25 dB (72.25 to 74.28) | fs_hot | model |
+| Calibrated SNDR at typical (stretch) | 76 dB | 73.10 dB, missed | tt | model |
+| Calibrated SNDR with the first OTA forced to 36 dB | at least 72 dB at ss_hot | 72.22 dB | ss_hot | model |
+| Share of 40 mismatch samples with calibrated SNDR of 70 dB or more | at least 0.95 | 1 (40 of 40, 72.24 to 73.39 dB) | ss_hot | model, block benches of each sample |
+| Cycles from reset release to cal_done | at most 65,535 | 61,602 | every corner | model and logic |
+| Calibrated SNDR below that of the best code of a noiseless search | at most 0.5 dB | 0.07 dB | ss_cold | model and logic |
+| OTA1 DC gain over +-0.72 V differential | at least 50 dB | 54.66 dB | fs_hot | extracted |
 | OTA1 phase margin, integration-phase load | at least 55 deg | 81.9 deg | ff_cold | extracted |
 | First integrator settling, 40 ns after a full-scale step | at most 0.1 % | 0.087 % | fs_hot | extracted |
 | Least loop phase margin of OTAs 2 to 4 | at least 55 deg | 88.1 deg | ff_cold | schematic |
 | Least common-mode loop phase margin of OTAs 1 to 4 | at least 45 deg | 87.2 deg | ff_cold | extracted OTA1, schematic OTAs 2 to 4 |
-| Cycle-200 sinc3 word against a +0.5 FS DC input | at most 1 % FS | 0.201 % FS (0.140 to 0.201) | tt | transistors, extracted first integrator |
-| Cycle-200 sinc3 word against DC inputs of -0.5 and +0.5 FS | at most 1 % FS at tt | 0.201 % FS | tt, +0.5 FS | transistors, extracted first integrator |
-| Start-up, cycles until every OTA output common mode, averaged over 10 ns, stays within 50 mV | at most 64 | 36 | ss_cold | transistors, extracted first integrator |
-| Power of modulator, clock generator and bias, cycles 100 to 200 | at most 2.6 mW at tt | 1.252 mW | tt | transistors, extracted first integrator |
-| Calibrated SNDR, SNDR at 36 dB first-OTA gain, mismatch yield of SNDR, calibration time and loss, model agreement | see `signoff/modulator.limits.toml` | not measured | | the model and the k search are not built yet |
+| Cycle-200 sinc3 word against a +0.5 FS DC input | at most 1 % FS | 0.220 % FS | ff_cold | transistors, extracted first integrator |
+| Cycle-200 sinc3 word against -0.5 and +0.5 FS at tt | at most 1 % FS | 0.177 % FS | tt, +0.5 FS | transistors, extracted first integrator |
+| Model against transistors, cycle-200 sinc3 word | at most 1 % FS | 0.195 % FS | ss_cold | model and transistors |
+| Start-up, cycles until every OTA output common mode stays within 50 mV | at most 64 | 36 | ss_cold | transistors, extracted first integrator |
+| Power of modulator, clock generator and bias | at most 2.6 mW at tt | 1.252 mW | tt | transistors, extracted first integrator |
+| Failed checks of the logic bench, checks made, unknown outputs after reset | 0, at least 1, 0 | 0, 15, 0 | | logic with the model, Icarus |
+| Routed logic: DRC and antenna violations, setup and hold slack at the slow and fast corners with 5 % derate | 0, at least 0 ns | 0, 33.06 ns, 0.198 ns | | OpenROAD flow on sky130_fd_sc_hd |
 
-The drawn first integrator is also judged in `signoff/int1.toml` (same run): zero DRC errors in KLayout and Magic, an LVS match and a capacitance-only extraction of both cells, and the layout fault caught by LVS. Its settling row reads 0.087 % at fs_hot there too, but stays open, because the bench's bias, clock and switch cells are not drawn and signoff counts such a run as the schematic's. ota1 covers 52.6 x 146.2 um and int1_sc 159.2 x 188.6 um.
+The drawn first integrator is also judged in `signoff/int1.toml` (same run): zero DRC errors in KLayout and Magic, an LVS match and a capacitance-only extraction of both cells, and the layout fault caught by LVS. Its settling row reads 0.087 % at fs_hot there too, but stays open, because the bench's bias, clock and switch cells are not drawn and signoff counts such a run as the schematic's.
 
-The same run holds the plan's design rules and the review cases as rows of the project's own:
+The same run holds the plan's design rules and the review cases as rows of the project's own, all met: OTA1 gain rule 54.66 dB (53 dB), current-source headroom 0.105 V, OTA1 hold-phase margin 75.8 deg, OTAs 2 to 4 hold-phase margin 74.8 deg, OTA2 and OTA3 gains 51.1 and 56.7 dB, integrator steps against their difference equations 0.43 % of Vr, the model's equations run one cycle from the transistors' states 0.45 % of Vr (1 %), no decision against the sign of its integrator, 41.7 ns from a bit change to the capturing edge, INT2 to INT4 transfer 0.72 % and settling 0.26 %, non-overlap 2.31 ns, transfer window 44.8 ns, non-overlap plus bottom-plate delays 6.77 ns, switch RC 0.091 of the phase, no wrong comparator decision on +-1 mV and 2.31 ns decision time, and in 40 mismatch samples OTA1 gain of 55.07 dB or more and no wrong comparator decision. The three planted faults (OTA2 cascode bias, a doubled INT2 sampling array, an unsigned register in the k search) each failed their row.
 
-| Figure | Limit | Value | Worst corner | Source |
-|---|---|---|---|---|
-| OTA1 gain rule, as above | at least 53 dB | 54.66 dB | fs_hot | extracted |
-| OTA1 current-source headroom over vdsat, at zero and both swing ends | at least 0.1 V | 0.105 V | ff_cold | extracted |
-| OTA1 hold-phase margin | at least 45 deg | 75.8 deg | ss_cold | extracted |
-| Hold-phase margin of OTAs 2 to 4 | at least 45 deg | 74.8 deg | ss_cold | schematic |
-| OTA2 and OTA3 gain, 18 mV segments at 0 and the swing limits | at least 45 dB | 51.1 and 56.7 dB | fs_hot | schematic |
-| Integrator step against its difference equation, cycles 100 to 200 | at most 2 % of Vr | 0.43 % | ff_cold | transistors, extracted first integrator |
-| Decisions against the sign of their integrator | 0 | 0 | every corner | transistors, extracted first integrator |
-| Bit change to nearest capturing clock edge | at least 20 ns | 41.3 ns | ss_cold | transistors, extracted first integrator |
-| Charge-transfer error of integrators 2 to 4, full-scale steps | at most 1 % | 0.72 % | ff_cold | schematic |
-| Charge-transfer error of integrator 2, full-scale steps | at most 0.5 % | 0.35 % | ff_cold | schematic |
-| Settling of integrators 2 to 4, 40 ns into the window | at most 0.5 % | 0.26 % | fs_hot | schematic |
-| Non-overlap of phases 1 and 2 | at least 2 ns | 2.31 ns | ff_cold | schematic |
-| Charge-transfer window | at least 40 ns | 44.8 ns | ss_hot | schematic |
-| Non-overlap plus twice the bottom-plate delay | at most 9 ns | 6.77 ns | ss_cold | schematic |
-| Worst switch RC as a share of the phase | at most 1/7 | 0.091 | ss_cold | schematic |
-| Wrong comparator decisions on +-1 mV about each one's trip point | 0 | 0 | every corner | schematic |
-| Comparator decision time on 1 mV | at most 5 ns | 2.31 ns | ss_cold | schematic |
-| OTA1 gain in 40 fixed-seed mismatch samples at ss_hot | at least 50 dB in every sample | 55.07 dB (55.07 to 56.95) | sample 8 | extracted |
-| Wrong comparator decisions in the same 40 samples | 0 in every sample | 0 | every sample | schematic |
+Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The first integrator's thermal term is 72.9 to 75.2 dB over the corners, and it, not quantisation or leakage, sets the SNDR. The margin on the 72 dB row is 0.25 dB at fs_hot, so the noise estimate carries the row; the design notes say where the noise comes from.
 
-The mismatch samples also print the block parameters that the model will take. Over the 40 samples the comparator offsets ranged from -12.9 to +7.2 mV, the OTA input offsets from -2.9 to +2.8 mV (OTA1), -6.0 to +6.2 mV (OTA2) and -7.3 to +7.8 mV (OTA3), and the full-scale transfer errors of INT2 to INT4, which include those offsets and the capacitor ratio errors, reached 1.6, 4.0 and 2.8 %. One sample took 155 s of one thread (ota1_dc 34 s, int1_step 48 s, int_steps 31 s, ota23_dc 17 s, comparator 25 s), 103 core-minutes for the 40. The 200-cycle modulator runs took 8.3 to 10.2 minutes each. The whole CI run took 26.0 minutes on 8 cores and 180 core-minutes of user time.
+In that run the bench times, summed over their runs in seconds of one thread, were: mismatch 7,213 (40 samples), modulator 3,853 (6 runs), flow 1,535 (on two threads, 25.6 minutes wall), model 854 (5), ota_loops 601, int1_step 324, int_steps 243, ota1_dc 193, comparator 127, ota23_dc 69, clkgen 53, logic 43, ota1_loop 23 and tgate 2. The whole run took 52.6 minutes and 242 core-minutes of user time on a machine shared with other runs, over the 30-minute and 200-core-minute targets. The mismatch samples and the modulator bench have since dropped the block benches that their figures barely use, and the flow maps multipliers without the Kogge-Stone adders and routes on four threads; a run after those changes is not recorded in this file.
 
-Every block bench also ran at seven crossing corners outside CI (slow silicon at high supply and cold, fast silicon at low supply and hot, both skews at both ends, and typical silicon with passives high and low), and met every row there; the runs are recorded in `doc/crossings.rst`. Noise is not simulated yet. When it is, it will be an estimate from .noise, because ngspice has no periodic noise analysis. Rows that are not met, and every part not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+Rows that are not met, and every part not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Using it
 
-You need the machine image's tools: ngspice 45 with its XSPICE code models and the d_cosim Icarus shim (`ivlng.so`), Icarus Verilog 13, Verilator, Yosys with read_slang, Magic, Netgen and KLayout, the sky130A kit under `PDK_ROOT`, Python 3.11 with `venv`, and `signoff`, the sign-off tool that the project needs. `make` creates `build/venv` from `requirements.txt` by itself, and `.ci/run` also installs the Debian packages that the project uses.
-
-Run the typical modulator (200 cycles from power-up with the logic in the loop and the first integrator extracted from its layout, about 8 minutes) and print its figures:
-
-    make modulator
+You need the machine image's tools: ngspice 45 with its XSPICE code models and the d_cosim Icarus shim (`ivlng.so`), Icarus Verilog 13, Verilator, Yosys with read_slang, Magic, Netgen and KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A kit under `PDK_ROOT`, Python 3.11 with `venv`, and `signoff`, the sign-off tool that the project needs. `make` creates `build/venv` from `requirements.txt` by itself, and `.ci/run` also installs the Debian packages that the project uses.
 
 Run the tests that CI runs:
 
     make test
 
+Run the self-checking logic bench, which drives the logic with the real-number model and runs its reset test in Icarus (about 20 seconds), and print its checks:
+
+    make logic
+
 Run one bench at one corner while designing, for example:
 
     make bench BENCH=ota1_dc CORNER=ss_cold
 
-Other targets: `make layout` draws the first integrator into `build/gds`, `make layout-png` renders the pictures in `doc/img` (with the klayout module of `$PYTHON_EXE`), and `make crossings` runs every block bench at the crossing corners and writes `doc/crossings_table.rst` (about 15 minutes on 8 cores, outside CI).
+Other targets: `make model` runs the block fixtures and the calibrated model at one corner (`CORNER=tt` by default, about 3 minutes), `make modulator` runs the 200-cycle transistor modulator at typical with the model beside it (about 10 minutes), `make flow` takes the logic through the stock OpenROAD flow (about 15 minutes on four threads), `make datasheet-plots RUN=...` draws the datasheet's model plots from a `make model` run, `make layout` draws the first integrator into `build/gds`, `make layout-png` renders the pictures in `doc/img` (with the klayout module of `$PYTHON_EXE`), and `make crossings` runs every block bench at the crossing corners and writes `doc/crossings_table.rst` (about 15 minutes on 8 cores, outside CI).
 
 `signoff run signoff/modulator.toml` judges the whole design over the five corners, and `signoff run signoff/int1.toml` judges the drawn first integrator (DRC, LVS, extraction and its settling row). The last line of each run decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`, which CI prints.
 
@@ -88,11 +76,13 @@ Other targets: `make layout` draws the first integrator into `build/gds`, `make 
 | `spice/` | One leaf cell a file (bias, clkgen, ota1, ota2, ota3, comparator, tgate, int1_sc) and the parents int2, int3, int4 and modulator |
 | `layout/` | `int1.py`, the gdstk script that draws ota1 and int1_sc from their netlists, and `render.py`, which renders the pictures |
 | `benches/` | ngspice decks of the benches, the crossing corners, the logic's Icarus testbench and its d_cosim wrapper |
-| `rtl/` | `modulator_logic`, the cancellation filter and decimators |
+| `rtl/` | `modulator_logic`, the cancellation filter, the decimators and the power-up search of k |
+| `model/` | The real-number SystemVerilog model of the analog part and its Verilator testbench with the logic |
+| `flow/` | The OpenROAD flow settings and constraints of the logic, with the comparator-timed input delays that `tools/comparator_delays.py` generates |
 | `gmid/` | gm/ID tables of the four core devices, generated by `make gmid` (`tools/gmid.py`) |
-| `tools/` | gm/ID sweeps, the wire-load rule, the modulator bench's post-processing, the parameter script and mismatch bench, the crossing runs |
+| `tools/` | gm/ID sweeps, the wire-load rule, the parameter script and the model's parameter map, the model, modulator, mismatch, logic and flow benches, the datasheet plots, the crossing runs |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
-| `doc/` | The design review table, the design notes, the crossing runs and the layout pictures |
+| `doc/` | The datasheet, the design review table, the design notes, the crossing runs and the pictures |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 
 Sizes come from the gm/ID tables, and the reason for each size is written beside the device. Every net of a schematic cell carries an estimated wire load of 1 fF plus 0.5 fF for each device terminal on it, written by `tools/wireload.py`, which `make build` checks. The drawn cells, ota1 and int1_sc, carry none: they are simulated from their extraction.
