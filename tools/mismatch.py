@@ -83,10 +83,10 @@ def main():
         figures = model_figures(result["parameters"])
 
         # calibrated model on this sample's parameters
-        with open(model_bench.setting("SIGNOFF_NETLIST")) as handle:
+        with open(params.setting("SIGNOFF_NETLIST")) as handle:
             netlist_text = handle.read()
         params_set = model_params.model_parameters(result["parameters"], netlist_text,
-                                                   float(model_bench.setting("SIGNOFF_TEMP")), int1_steps=False)
+                                                   float(params.setting("SIGNOFF_TEMP")), int1_steps=False)
         model_sim.write_params(os.path.join(out, "model_params.txt"), params_set)
         with contextlib.redirect_stdout(sys.stderr):
             model = model_bench.calibrated(params_set, os.path.join(out, "model"), model_bench.model_seed())

@@ -23,13 +23,6 @@ def progress(text):
     print(f"model_bench: {text}", file=sys.stderr, flush=True)
 
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: run this from a signoff command bench")
-    return value
-
-
 def forced_gain(params_set, gain_db=FORCED_GAIN_DB):
     """The same parameters with the first OTA's gain forced at every level.
 
@@ -49,8 +42,8 @@ def forced_gain(params_set, gain_db=FORCED_GAIN_DB):
 
 def block_parameters(run_dir):
     """Run the fixtures at the corner and seed signoff set, and map them to the model."""
-    temp = float(setting("SIGNOFF_TEMP"))
-    with open(setting("SIGNOFF_NETLIST")) as handle:
+    temp = float(params.setting("SIGNOFF_TEMP"))
+    with open(params.setting("SIGNOFF_NETLIST")) as handle:
         netlist_text = handle.read()
     result = params.run(os.path.join(run_dir, "params"), list(params.FIXTURES))
     params_set = model_params.model_parameters(result["parameters"], netlist_text, temp)
@@ -76,7 +69,7 @@ def calibrated(params_set, folder, seed):
 def main():
     started = time.monotonic()
     try:
-        run_dir = setting("SIGNOFF_DIR")
+        run_dir = params.setting("SIGNOFF_DIR")
         progress(f"corner {os.environ.get('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
         params_set, source = block_parameters(run_dir)
         seed = model_seed()

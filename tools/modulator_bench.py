@@ -36,13 +36,6 @@ def progress(text):
     print(f"modulator_bench: {text}", file=sys.stderr, flush=True)
 
 
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: run this from a signoff command bench")
-    return value
-
-
 def reset_release_ns(deck_text):
     """Time at which the deck's rst_n source starts to rise, in ns."""
     match = re.search(r"(?im)^vreset\s+rst_n\s+0\s+pwl\(\s*0\s+0\s+([\d.]+)u\s+0\s", deck_text)
@@ -153,18 +146,13 @@ def model_leak(params_set, n):
     return (1 + (1 + rho) / gain) / (1 + (1 + total + rho) / gain)
 
 
-def transistor_states(run_dir, input_fs, vdd):
+def transistor_states(run_dir, vdd):
     """Integrator states at the end of cycles 100 to 200 and the bits held after each."""
     sample_time, analog = post.read_analog(os.path.join(run_dir, "analog.txt"))
     _, falling, period = post.clock_edges(sample_time, analog["clk"], vdd)
     if falling.size - 1 < REPLAY_LAST:
         raise BenchError(f"the run ends before cycle {REPLAY_LAST}")
-    ends = falling[REPLAY_FIRST - 1:REPLAY_LAST]
-    states = {name: post.sample(sample_time, analog[name], ends - 1e-9) for name in post.GAINS}
-    bits = {}
-    for name in ("y1", "y2"):
-        level = post.sample(sample_time, analog[name], ends + 0.45 * period)
-        bits[name] = np.where(level > vdd / 2, 1.0, -1.0)
+    _, states, bits = post.cycle_states(sample_time, analog, falling, period, vdd)
     return states, bits
 
 
@@ -199,13 +187,13 @@ def model_figures(run_dir, params_set, deck_text, input_fs, states, bits, transi
 
 def main():
     try:
-        run_dir = setting("SIGNOFF_DIR")
-        header_path = setting("SIGNOFF_HEADER")
-        netlist_path = setting("SIGNOFF_NETLIST")
+        run_dir = params.setting("SIGNOFF_DIR")
+        header_path = params.setting("SIGNOFF_HEADER")
+        netlist_path = params.setting("SIGNOFF_NETLIST")
         try:
-            input_fs = float(setting("SIGNOFF_INPUT_FS"))
-            vdd = float(setting("SIGNOFF_VDD"))
-            temp = float(setting("SIGNOFF_TEMP"))
+            input_fs = float(params.setting("SIGNOFF_INPUT_FS"))
+            vdd = float(params.setting("SIGNOFF_VDD"))
+            temp = float(params.setting("SIGNOFF_TEMP"))
         except ValueError as error:
             raise BenchError(f"bad bench setting: {error}")
         os.makedirs(run_dir, exist_ok=True)
@@ -231,7 +219,7 @@ def main():
         figures = {"power_mw": deck_power_mw(log_path)}
         figures.update(post.figures(run_dir, input_fs, vdd))
         words = post.read_trace(os.path.join(run_dir, "logic_trace.txt"))
-        states, bits = transistor_states(run_dir, input_fs, vdd)
+        states, bits = transistor_states(run_dir, vdd)
         with contextlib.redirect_stdout(sys.stderr):
             figures.update(model_figures(run_dir, params_set, deck_text, input_fs, states, bits,
                                          post.dfast_at(words, post.CHECK_LAST)))

@@ -180,6 +180,20 @@ def capture_margin_ns(transition_times, edges):
     return float(np.min(distance) * 1e9)
 
 
+def cycle_states(time, analog, falling, period, vdd):
+    """Ends of cycles CHECK_FIRST to CHECK_LAST, the integrator states there and the bits held after each.
+
+    States are sampled just before phase 2 ends, bits in the following phase 1.
+    """
+    ends = falling[CHECK_FIRST - 1:CHECK_LAST]
+    states = {name: sample(time, analog[name], ends - 1e-9) for name in GAINS}
+    bits = {}
+    for name in ("y1", "y2"):
+        level = sample(time, analog[name], ends + 0.45 * period)
+        bits[name] = np.where(level > vdd / 2, 1.0, -1.0)
+    return ends, states, bits
+
+
 def figures(run_dir, input_fs, vdd):
     words = read_trace(os.path.join(run_dir, "logic_trace.txt"))
     result = {"err_pct_fs": conversion_error_pct(dfast_at(words, CHECK_LAST), input_fs)}
@@ -194,13 +208,7 @@ def figures(run_dir, input_fs, vdd):
     if last < CHECK_LAST:
         raise BenchError(f"the run ends at cycle {last}, before cycle {CHECK_LAST}")
 
-    # sample states just before phase 2 ends, bits in the following phase 1
-    ends = falling[CHECK_FIRST - 1:CHECK_LAST]
-    states = {name: sample(time, analog[name], ends - 1e-9) for name in GAINS}
-    bits = {}
-    for name in ("y1", "y2"):
-        level = sample(time, analog[name], ends + 0.45 * period)
-        bits[name] = np.where(level > vdd / 2, 1.0, -1.0)
+    ends, states, bits = cycle_states(time, analog, falling, period, vdd)
     errors = step_errors_pct(states, bits, input_fs * VREF)
     for name, values in errors.items():
         result[f"step_err_{name}_pct"] = float(np.max(np.abs(values)))
