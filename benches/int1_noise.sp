@@ -28,6 +28,10 @@ rrefn refnsrc vrefn 10
 vinp inp 0 0.8
 vinn inn 0 0.8
 
+* voltage across each Cs, whose charge is trapped when phase 2 ends
+etrapp trapp 0 xint1.topp xint1.botp 1
+etrapn trapn 0 xint1.topn xint1.botn 1
+
 * first integrator
 xota1 vgp vgn outp outn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b cm cm vdd vss ota1
 xint1 inp inn vrefp vrefn y1 y1b vicm vgn vgp outp outn p1 p1b p1d p1db p2 p2b p2d p2db vdd vss int1_sc
@@ -81,11 +85,13 @@ ac lin 1 1meg 1meg
 let pair_cin_ff = -imag(i(vprobep))/(2*pi*1e6*0.5)*1e15
 print pair_cin_ff
 
-* output noise in the band and above it, 1/f included
-noise v(outp, outn) vrefpsrc dec 40 150 156.25k
+* noise of the charge trapped on Cs, as volts across it, in the band and above it
+* The OTA and the phase-2 switches both reach it. Their noise at the output would
+* have to be referred back by a different factor for each, so it is read here.
+noise v(trapp, trapn) vrefpsrc dec 40 150 156.25k
 let noise_band_uv = onoise_total*1e6
 print noise_band_uv
-noise v(outp, outn) vrefpsrc dec 40 156.25k 10g
+noise v(trapp, trapn) vrefpsrc dec 40 156.25k 10g
 let noise_wide_uv = onoise_total*1e6
 print noise_wide_uv
 .endc

@@ -60,6 +60,28 @@ xrson outn vcm rst rstb vdd vss tgate wn=1 wp=2
 
 xota1 inp inn outp outn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b cm cm vddota vss ota1
 
+* one finger of each OTA1 current source and cascode, at the device's own terminal voltages
+* Their vdsat stands for the OTA's own, whose devices extraction renumbers. The
+* copies sense through ideal sources and draw nothing from the OTA.
+efoldp cfoldp 0 xota1.foldp 0 1
+efoldn cfoldn 0 xota1.foldn 0 1
+esrcp csrcp 0 xota1.srcp 0 1
+esrcn csrcn 0 xota1.srcn 0 1
+etail ctail 0 xota1.tail 0 1
+eoutp coutp 0 outp 0 1
+eoutn coutn 0 outn 0 1
+xcsinkp cfoldp vbn vss vss sky130_fd_pr__nfet_01v8 W=9.9 L=2 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+xcsinkn cfoldn vbn vss vss sky130_fd_pr__nfet_01v8 W=9.9 L=2 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+xccmp cfoldp cm vss vss sky130_fd_pr__nfet_01v8 W=9.9 L=2 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+xccmn cfoldn cm vss vss sky130_fd_pr__nfet_01v8 W=9.9 L=2 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+xccasnp coutp vbnc cfoldp vss sky130_fd_pr__nfet_01v8 W=13.2 L=0.5 nf=1 ad=3.828 as=3.828 pd=26.98 ps=26.98
+xccasnn coutn vbnc cfoldn vss sky130_fd_pr__nfet_01v8 W=13.2 L=0.5 nf=1 ad=3.828 as=3.828 pd=26.98 ps=26.98
+xccaspp coutp vbpc csrcp vdd sky130_fd_pr__pfet_01v8_lvt W=13.46 L=1 nf=1 ad=3.903 as=3.903 pd=27.5 ps=27.5
+xccaspn coutn vbpc csrcn vdd sky130_fd_pr__pfet_01v8_lvt W=13.46 L=1 nf=1 ad=3.903 as=3.903 pd=27.5 ps=27.5
+xcsrcp csrcp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=13.5 L=0.5 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xcsrcn csrcn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=13.5 L=0.5 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xctail ctail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=13.5 L=0.5 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58
+
 * next-stage sampling capacitance, 0.5 pF a side
 * Hang the next stage's sampling capacitors on as fixed capacitance. Switched, they
 * draw their charge at the start of phase 1 and have settled long before the second
@@ -68,12 +90,14 @@ cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
 .control
-* Read vdsat from the bias generator's replicas, which have the density and length of
-* the OTA devices they set: the drawn OTA's devices are renumbered by extraction.
 save v(vdd) v(inp) v(inn) v(outp) v(outn) i(vddota)
 + v(xota1.tail) v(xota1.foldp) v(xota1.foldn) v(xota1.srcp) v(xota1.srcn)
-+ @m.xbias.xmnd.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xmpd.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xbias.xmncd.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xmpcd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xcsinkp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcsinkn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xccmp.msky130_fd_pr__nfet_01v8[vdsat] @m.xccmn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xccasnp.msky130_fd_pr__nfet_01v8[vdsat] @m.xccasnn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xccaspp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xccaspn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xcsrcp.msky130_fd_pr__pfet_01v8[vdsat] @m.xcsrcn.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xctail.msky130_fd_pr__pfet_01v8[vdsat]
 tran 0.1n 10u 0 0.25n
 
 let vout = v(outp) - v(outn)
@@ -140,22 +164,21 @@ let offset_mv = (in_a0 - out_a0/gain_mid)*1e3
 print offset_mv
 
 * headroom of every current source and cascode at zero and at both swing ends
-* The rule holds the current sources; the cascodes' margins are printed beside them.
-* The sinks on vbn and on the common-mode control share their drain node, and both
-* are judged against the vbn unit's vdsat.
-let sink_vdsat = abs(@m.xbias.xmnd.msky130_fd_pr__nfet_01v8[vdsat])
-let source_vdsat = abs(@m.xbias.xmpd.msky130_fd_pr__pfet_01v8[vdsat])
-let ncascode_vdsat = abs(@m.xbias.xmncd.msky130_fd_pr__nfet_01v8[vdsat])
-let pcascode_vdsat = abs(@m.xbias.xmpcd.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m_tail = v(vdd) - v(xota1.tail) - source_vdsat
-let m_sinkp = v(xota1.foldp) - sink_vdsat
-let m_sinkn = v(xota1.foldn) - sink_vdsat
-let m_srcp = v(vdd) - v(xota1.srcp) - source_vdsat
-let m_srcn = v(vdd) - v(xota1.srcn) - source_vdsat
-let m_casnp = v(outp) - v(xota1.foldp) - ncascode_vdsat
-let m_casnn = v(outn) - v(xota1.foldn) - ncascode_vdsat
-let m_caspp = v(xota1.srcp) - v(outp) - pcascode_vdsat
-let m_caspn = v(xota1.srcn) - v(outn) - pcascode_vdsat
+* The sinks on vbn and on the common-mode control share their drain node, and the
+* larger of their two vdsat is taken.
+let m_tail = v(vdd) - v(xota1.tail) - abs(@m.xctail.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_sinkp = abs(@m.xcsinkp.msky130_fd_pr__nfet_01v8[vdsat])
+let vdsat_cmp = abs(@m.xccmp.msky130_fd_pr__nfet_01v8[vdsat])
+let vdsat_sinkn = abs(@m.xcsinkn.msky130_fd_pr__nfet_01v8[vdsat])
+let vdsat_cmn = abs(@m.xccmn.msky130_fd_pr__nfet_01v8[vdsat])
+let m_sinkp = v(xota1.foldp) - (vdsat_sinkp + vdsat_cmp + abs(vdsat_sinkp - vdsat_cmp))/2
+let m_sinkn = v(xota1.foldn) - (vdsat_sinkn + vdsat_cmn + abs(vdsat_sinkn - vdsat_cmn))/2
+let m_srcp = v(vdd) - v(xota1.srcp) - abs(@m.xcsrcp.msky130_fd_pr__pfet_01v8[vdsat])
+let m_srcn = v(vdd) - v(xota1.srcn) - abs(@m.xcsrcn.msky130_fd_pr__pfet_01v8[vdsat])
+let m_casnp = v(outp) - v(xota1.foldp) - abs(@m.xccasnp.msky130_fd_pr__nfet_01v8[vdsat])
+let m_casnn = v(outn) - v(xota1.foldn) - abs(@m.xccasnn.msky130_fd_pr__nfet_01v8[vdsat])
+let m_caspp = v(xota1.srcp) - v(outp) - abs(@m.xccaspp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m_caspn = v(xota1.srcn) - v(outn) - abs(@m.xccaspn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 meas tran h_tail_mid avg m_tail from=3.2u to=3.6u
 meas tran h_tail_pos avg m_tail from=6.4u to=6.8u
 meas tran h_tail_neg avg m_tail from=9.6u to=10u

@@ -540,10 +540,10 @@ OTA_SPINES = ["srcp", "outp", "vdd", "foldp", "vbn", "tail", "cmsense", "vcm", "
 # 13.5 um units carries 2 to 4% less than the two apart (kit models, ngspice operating point at
 # tt, ss, ff and fs, -40 and 105 C).
 # The NMOS cascodes keep the 11 um finger of their replica in the bias generator.
-OTA_FINGERS = {"xmcaspp": 8, "xmcaspn": 8, "xmcasnp": 4, "xmcasnn": 4}
+OTA_FINGERS = {"xmcaspp": 74, "xmcaspn": 74, "xmcasnp": 13, "xmcasnn": 13}
 
 # Input pair in drain-sharing units of two fingers a side, ABBA ABBA
-PAIR_UNITS = 4
+PAIR_UNITS = 38
 
 # Switches in facing pairs, the pair's shared plate between them, mirrored about the middle
 SWITCH_PAIRS = [("xmr0", "xms0"), ("xmr1", "xms1"), ("xms3", "xmr3"), ("xms2", "xmr2")]

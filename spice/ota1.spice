@@ -2,32 +2,39 @@
 .subckt ota1 inp inn outp outn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b cmfb cmsense vdd vss
 
 * input pair and tail
-* 200 uA: 20 fingers of the 10 uA vbp unit (W=13.5 L=0.5, gm/ID 14)
-xmtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=270 L=0.5 nf=20 ad=39.15 as=43.06 pd=275.8 ps=303.4
-* gm/ID 10 at L 1: 100 uA each, gm 1 mS; L 1 raises the folding-node resistance
-* that sets the gain at the swing ends; bulk on the tail for headroom at ss_cold
-xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt W=136 L=1 nf=1 ad=39.44 as=39.44 pd=272.58 ps=272.58
-xmin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt W=136 L=1 nf=1 ad=39.44 as=39.44 pd=272.58 ps=272.58
+* 300 uA: 30 fingers of the 10 uA vbp unit (W=13.5 L=0.5, gm/ID 14)
+xmtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=405 L=0.5 nf=30 ad=58.72 as=62.64 pd=413.7 ps=441.3
+* gm/ID 15 at L 1: 150 uA each, gm 2.2 mS, so that the sinks' noise is referred
+* through a large gm; L 1 raises the folding-node resistance that sets the gain at
+* the swing ends; bulk on the tail for headroom at ss_cold
+xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt W=1000 L=1 nf=76 ad=145 as=148.8 pd=1022 ps=1049
+xmin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt W=1000 L=1 nf=76 ad=145 as=148.8 pd=1022 ps=1049
 
 * folding sinks, part on vbn and part on the common-mode control
-* 140 uA a side in fingers of the 10 uA vbn unit (W=7 L=1, gm/ID 16, vdsat 0.1 V)
-* The low vdsat leaves room for the cascode at the 0.44 V output.
-xmsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=49 L=1 nf=7 ad=8.12 as=8.12 pd=58.32 ps=58.32
-xmsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=49 L=1 nf=7 ad=8.12 as=8.12 pd=58.32 ps=58.32
-xmcmp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 W=49 L=1 nf=7 ad=8.12 as=8.12 pd=58.32 ps=58.32
-xmcmn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 W=49 L=1 nf=7 ad=8.12 as=8.12 pd=58.32 ps=58.32
+* 270 uA a side, nine tenths of the tail, in L 2 fingers of W 9.9, which carry the
+* 10 uA of the vbn unit (W=7 L=1) at its gate voltage: gm/ID 14, vdsat 0.10 to
+* 0.16 V over the corners. With the sinks close to the tail, the folding node of the
+* side that takes the whole tail in a full-scale step rises only to about 0.8 V.
+* L 2 gives each finger 2.8 times the unit's gate area, for the 1/f noise that the
+* sinks set in band. Only a quarter sits on the common-mode control, so that its
+* gate capacitance leaves the switched-capacitor loop fast at power-up.
+xmsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=198 L=2 nf=20 ad=28.71 as=31.58 pd=203.8 ps=224.2
+xmsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=198 L=2 nf=20 ad=28.71 as=31.58 pd=203.8 ps=224.2
+xmcmp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 W=69.3 L=2 nf=7 ad=11.48 as=11.48 pd=81.52 ps=81.52
+xmcmn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 W=69.3 L=2 nf=7 ad=11.48 as=11.48 pd=81.52 ps=81.52
 
 * cascodes
-* gm/ID 20 at L 0.5: 40 uA, low vdsat so the cascode stays saturated at the 0.44 V output
-xmcasnp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=44 L=0.5 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
-xmcasnn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 W=44 L=0.5 nf=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
-* lvt keeps vbpc well above ground at ss_cold; L 1 for output resistance, 40 uA at
-* 0.12 uA/um for a low vdsat at the 1.16 V output
-xmcaspp outp vbpc srcp vdd sky130_fd_pr__pfet_01v8_lvt W=332 L=1 nf=1 ad=96.28 as=96.28 pd=664.58 ps=664.58
-xmcaspn outn vbpc srcn vdd sky130_fd_pr__pfet_01v8_lvt W=332 L=1 nf=1 ad=96.28 as=96.28 pd=664.58 ps=664.58
-* 40 uA: 4 fingers of the vbp unit, vdsat 0.11 V for the 1.16 V output at 1.62 V
-xmsrcp srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=54.0 L=0.5 nf=4 ad=7.83 as=11.745 pd=55.16 ps=82.74
-xmsrcn srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=54.0 L=0.5 nf=4 ad=7.83 as=11.745 pd=55.16 ps=82.74
+* gm/ID 20 at L 0.5: 120 uA, low vdsat so the cascode stays saturated at the 0.44 V output;
+* W 1.3 times the vbnc replica's width per uA lifts the folding nodes 10 mV for the long sinks
+xmcasnp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=171.6 L=0.5 nf=13 ad=26.8 as=26.8 pd=188.9 ps=188.9
+xmcasnn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 W=171.6 L=0.5 nf=13 ad=26.8 as=26.8 pd=188.9 ps=188.9
+* lvt keeps vbpc well above ground at ss_cold; L 1 for output resistance, 120 uA at
+* the vbpc replica's 0.12 uA/um for a low vdsat at the 1.16 V output
+xmcaspp outp vbpc srcp vdd sky130_fd_pr__pfet_01v8_lvt W=996 L=1 nf=74 ad=144.4 as=148.3 pd=1017 ps=1045
+xmcaspn outn vbpc srcn vdd sky130_fd_pr__pfet_01v8_lvt W=996 L=1 nf=74 ad=144.4 as=148.3 pd=1017 ps=1045
+* 120 uA: 12 fingers of the vbp unit, vdsat 0.11 V for the 1.16 V output at 1.62 V
+xmsrcp srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=162 L=0.5 nf=12 ad=23.49 as=27.4 pd=165.5 ps=193.1
+xmsrcn srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=162 L=0.5 nf=12 ad=23.49 as=27.4 pd=165.5 ps=193.1
 
 * common-mode feedback capacitors
 * Cc and Cs sense on cmsense and the control sinks take cmfb. The two are joined
@@ -36,10 +43,11 @@ xmsrcn srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=54.0 L=0.5 nf=4 ad=7.83 as=11.
 * each transfer slews; 150 fF let the slewing pull it 51 mV low at ss_cold
 xccp outp cmsense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn outn cmsense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* Cs 25 fF: switched at 10 MHz it loads each output with 4 MOhm, well above the
-* OTA's own output resistance, and still removes a ninth of the common-mode error a cycle
-xcsp sharep refp sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
-xcsn sharen refn sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
+* Cs 50 fF, tall to keep the two plates apart: switched at 10 MHz it loads each
+* output with 2 MOhm, above the OTA's own output resistance, and recharges Cc
+* against the sinks' gate capacitance fast enough for the power-up
+xcsp sharep refp sky130_fd_pr__cap_mim_m3_1 w=3.54 l=7.06
+xcsn sharen refn sky130_fd_pr__cap_mim_m3_1 w=3.54 l=7.06
 
 * refresh Cs from vcm and vbn in phase 2
 * minimum lvt gates, ample for Cs in a 45 ns phase

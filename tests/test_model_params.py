@@ -56,6 +56,27 @@ def test_net_capacitance_counts_only_plain_capacitors_on_the_net():
     assert model_params.net_capacitance(NETLIST, "int1_sc", ["vgp"]) == pytest.approx(7e-15)
 
 
+FIXED_NETLIST = """
+.subckt int1_sc vgn vgp outp
+Cw0 vgn outp 188f
+Cw1 vss vgn 23f
+Cw2 vgn botp 9f
+Cw3 vgp vgn 4f
+Cw4 topp vgn 27f
+Cw5 vgp outn 50f
+.ends int1_sc
+"""
+
+
+def test_fixed_capacitance_leaves_out_the_feedback_path():
+    print("vgn to vss and botp once, to vgp twice, to outp and topp not at all")
+    found = model_params.fixed_capacitance(FIXED_NETLIST, "int1_sc", "vgn", crossed=("vgp", "topn"))
+    assert found == pytest.approx(23e-15 + 9e-15 + 2 * 4e-15)
+    assert model_params.fixed_capacitance(FIXED_NETLIST, "int1_sc", "vgp", crossed=("vgn",)) == pytest.approx(8e-15)
+    with pytest.raises(model_params.ModelParamsError):
+        model_params.fixed_capacitance(FIXED_NETLIST, "int9", "vgn")
+
+
 def test_device_size_reads_continued_lines():
     assert model_params.device_size(NETLIST, "ota1", "xmin1") == {"w": 136.0, "l": 1.0, "nf": 2.0}
     with pytest.raises(model_params.ModelParamsError, match="no instance xmin2"):
@@ -113,25 +134,28 @@ def test_transfer_fit_rejects_bad_series(ideal, transfer):
 # noise
 
 def test_noise_per_sample_known_answer():
-    print("4kT/Cs alone at 27 C, then the OTA's wide and in-band parts")
+    print("2kT/Cs alone at 27 C, then the trapped wide and in-band parts")
     k_t = 1.380649e-23 * 300.15
-    switches_only = model_params.noise_per_sample(27.0, 1e-9, 1e-9, 0.0)
-    assert switches_only == pytest.approx(math.sqrt(4 * k_t / 1e-12), rel=1e-6)
+    sampling_only = model_params.noise_per_sample(27.0, 1e-9, 1e-9)
+    assert sampling_only == pytest.approx(math.sqrt(2 * k_t / 1e-12), rel=1e-6)
 
-    # feedback factor 4 / 5.5 with Cp/Ci = 0.125
-    wide = model_params.noise_per_sample(27.0, 1e-9, 100.0, 0.125)
-    expected = math.sqrt(4 * k_t / 1e-12 + (100e-6 * 4 / 5.5) ** 2)
-    assert wide == pytest.approx(expected, rel=1e-6)
+    # the voltage across Cs is input-referred as it stands
+    wide = model_params.noise_per_sample(27.0, 1e-9, 100.0)
+    assert wide == pytest.approx(math.sqrt(2 * k_t / 1e-12 + (100e-6) ** 2), rel=1e-6)
 
     # the in-band part counts 32 times
-    band = model_params.noise_per_sample(27.0, 10.0, 1e-9, 0.0)
-    assert band == pytest.approx(math.sqrt(4 * k_t / 1e-12 + 32 * (10e-6 * 0.8) ** 2), rel=1e-6)
+    band = model_params.noise_per_sample(27.0, 10.0, 1e-9)
+    assert band == pytest.approx(math.sqrt(2 * k_t / 1e-12 + 32 * (10e-6) ** 2), rel=1e-6)
+
+    # a hotter corner raises the sampling part only
+    hot = model_params.noise_per_sample(105.0, 1e-9, 1e-9)
+    assert hot == pytest.approx(math.sqrt(2 * 1.380649e-23 * 378.15 / 1e-12), rel=1e-6)
 
 
 @pytest.mark.parametrize("band, wide", [(0.0, 100.0), (10.0, -1.0), (float("nan"), 100.0)])
 def test_noise_rejects_missing_figures(band, wide):
     with pytest.raises(model_params.ModelParamsError):
-        model_params.noise_per_sample(27.0, band, wide, 0.1)
+        model_params.noise_per_sample(27.0, band, wide)
 
 
 # whole parameter set
@@ -147,9 +171,14 @@ def test_parameters_from_the_fixture_cases():
     assert result["int1_transfer_1"] == pytest.approx(1 - (0.412 + 0.538 + 0.971) / 300)
     assert result["int1_transfer_3"] == 0.0
     assert result["int3_transfer_3"] == 0.0
-    # ota1's 570 fF on 4 pF, and ota2's pair at 40.8 x 0.75 of 136 x 1 on 1 pF
-    assert result["int1_parasitic_ratio"] == pytest.approx((0.57012 + 0.005) / 4, rel=1e-6)
-    assert result["int2_parasitic_ratio"] == pytest.approx(0.57012 * 40.8 * 0.75 / 136 / 1.0, rel=1e-6)
+    # ota1's 570 fF and 3 fF of wiring to vss on 4 pF (the 2 fF to outp lies across Ci),
+    # and ota2's pair scaled by gate area from ota1's on 1 pF
+    assert result["int1_parasitic_ratio"] == pytest.approx((0.57012 + 0.003) / 4, rel=1e-6)
+    cells = os.path.join(model_params.ROOT, "spice")
+    ota1 = model_params.device_size(open(os.path.join(cells, "ota1.spice")).read(), "ota1", "xmin1")
+    ota2 = model_params.device_size(open(os.path.join(cells, "ota2.spice")).read(), "ota2", "xmin1")
+    area_ratio = ota2["w"] * ota2["l"] / (ota1["w"] * ota1["l"])
+    assert result["int2_parasitic_ratio"] == pytest.approx(0.57012 * area_ratio / 1.0, rel=1e-6)
     assert result["int1_noise_v"] > result["int2_noise_v"] / 2
     assert set(result) >= {f"int{n}_{name}" for n in range(1, 5) for name in
                            ("sum_ratio", "parasitic_ratio", "gain_mid_db", "gain_neg_db", "gain_pos_db",

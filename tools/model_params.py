@@ -74,6 +74,38 @@ def net_capacitance(text, cell, nets):
     return total
 
 
+# nets that hold still while INT1 transfers: supplies, references, inputs, clocks and the Cs bottom plates
+TRANSFER_FIXED_NETS = ("vss", "vdd", "vicm", "vcm", "vrefp", "vrefn", "inp", "inn", "botp", "botn", "y1", "y1b",
+                       "p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db")
+# nets that move against the virtual ground, so that a capacitor to them counts twice
+TRANSFER_CROSSED_NETS = {"vgn": ("vgp", "topn"), "vgp": ("vgn", "topp")}
+
+
+def fixed_capacitance(text, cell, net, fixed=TRANSFER_FIXED_NETS, crossed=()):
+    """Capacitance of a net to fixed nets, and twice that to crossed nets, in farads.
+
+    Capacitors to any other net (an output across Ci, a plate switched onto the net)
+    leave the feedback factor as it is and are not counted.
+    """
+    total = 0.0
+    net = net.lower()
+    fixed = {name.lower() for name in fixed}
+    crossed = {name.lower() for name in crossed}
+    for line in subcircuit_lines(text, cell):
+        words = line.split()
+        if not words[0].lower().startswith("c") or len(words) < 4:
+            continue
+        ends = [words[1].lower(), words[2].lower()]
+        if net not in ends or ends[0] == ends[1]:
+            continue
+        other = ends[1] if ends[0] == net else ends[0]
+        if other in fixed:
+            total += spice_number(words[3])
+        elif other in crossed:
+            total += 2 * spice_number(words[3])
+    return total
+
+
 def device_size(text, cell, instance):
     """W, L and nf of one transistor instance of a subcircuit."""
     for line in subcircuit_lines(text, cell):
@@ -135,25 +167,23 @@ def step_series(found, bench, ideal_pattern, transfer_pattern):
     return ideal, transfer
 
 
-def noise_per_sample(temp_c, noise_band_uv, noise_wide_uv, parasitic_ratio):
+def noise_per_sample(temp_c, noise_band_uv, noise_wide_uv):
     """Input-referred rms noise of one sample of the first integrator, in volts differential.
 
-    Sampling on Cs in phase 1 and the switches in phase 2 each leave kT/Cs a side,
-    4kT/Cs differential in all. The OTA's output noise in phase 2, from .noise, is
-    referred to its input by the feedback factor Ci/(Ci + Cs + Cp). Above the band
-    it is sampled and folds evenly over the Nyquist band, so 1/OSR of it lies in
-    band. The in-band part, mostly 1/f, stays in band whole, so it enters the white
-    sequence OSR times larger.
+    Sampling on Cs in phase 1 leaves kT/Cs a side, 2kT/Cs differential. In phase 2
+    the OTA and the switches move the charge that Cs traps when the phase ends, and
+    .noise gives it directly as the voltage across Cs, which is input-referred as it
+    stands. Above the band it is sampled and folds evenly over the Nyquist band, so
+    1/OSR of it lies in band. The in-band part, mostly 1/f, stays in band whole, so
+    it enters the white sequence OSR times larger.
     """
     for name, value in (("noise_band_uv", noise_band_uv), ("noise_wide_uv", noise_wide_uv)):
         if not (value > 0 and math.isfinite(value)):
             raise ModelParamsError(f"{name} must be positive, found {value}")
-    kelvin = temp_c + 273.15
-    feedback = INT1_CI / (INT1_CI + INT1_CS + parasitic_ratio * INT1_CI)
-    switches = 4 * BOLTZMANN * kelvin / INT1_CS
-    wide = (feedback * noise_wide_uv * 1e-6) ** 2
-    band = (feedback * noise_band_uv * 1e-6) ** 2
-    return math.sqrt(switches + wide + OSR * band)
+    sampling = 2 * BOLTZMANN * (temp_c + 273.15) / INT1_CS
+    wide = (noise_wide_uv * 1e-6) ** 2
+    band = (noise_band_uv * 1e-6) ** 2
+    return math.sqrt(sampling + wide + OSR * band)
 
 
 def sampled_kt_c(temp_c, capacitance):
@@ -195,7 +225,7 @@ def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT,
         bench, mid, neg, pos, offset = gains[ota]
         with open(os.path.join(cells_dir, f"{ota}.spice")) as handle:
             pair = device_size(handle.read(), ota, "xmin1")
-        wiring = net_capacitance(netlist_text, "int1_sc", ["vgn"]) if n == 1 else 0.0
+        wiring = fixed_capacitance(netlist_text, "int1_sc", "vgn", crossed=TRANSFER_CROSSED_NETS["vgn"]) if n == 1 else 0.0
         gate = input_per_area * pair["w"] * pair["l"]
         params[f"int{n}_sum_ratio"] = SUM_RATIOS[n]
         params[f"int{n}_parasitic_ratio"] = (gate + wiring) / INTEGRATING_CAPS[n]
@@ -223,7 +253,7 @@ def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT,
 
     # noise: .noise for the first integrator, kT/C for the shaped ones
     params["int1_noise_v"] = noise_per_sample(temp_c, figure("int1_noise", "noise_band_uv"),
-                                              figure("int1_noise", "noise_wide_uv"), params["int1_parasitic_ratio"])
+                                              figure("int1_noise", "noise_wide_uv"))
     for n in (2, 3, 4):
         params[f"int{n}_noise_v"] = sampled_kt_c(temp_c, FIRST_SAMPLING_CAPS[n])
 
