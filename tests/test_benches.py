@@ -101,6 +101,24 @@ def test_forced_gain_rescales_the_measured_transfer():
     assert params["int1_gain_mid_db"] == 60.0
 
 
+def test_floor_gains_force_every_integrator_with_its_own_ratios():
+    print("the plan's leakage case: 36 dB first OTA, 45 dB for integrators 2 to 4")
+    params = dict(model_sim.IDEAL, int1_gain_mid_db=60.0, int1_transfer_1=0.997, int1_parasitic_ratio=0.2,
+                  int2_gain_mid_db=58.0, int2_transfer_1=0.996, int2_parasitic_ratio=0.1,
+                  int3_gain_mid_db=62.0, int3_transfer_1=0.995, int3_parasitic_ratio=0.3,
+                  int4_gain_mid_db=62.0, int4_transfer_1=0.998, int4_parasitic_ratio=0.3)
+    forced = model_bench.floor_gains(params)
+    assert forced["int1_gain_mid_db"] == 36.0
+    for stage, gain, transfer, total in ((2, 58.0, 0.996, 1.85), (3, 62.0, 0.995, 2.925),
+                                         (4, 62.0, 0.998, 2.05)):
+        assert all(forced[f"int{stage}_gain_{level}_db"] == 45.0 for level in ("mid", "neg", "pos"))
+        expected = transfer * (1 / (1 + total / 10 ** 2.25)) / (1 / (1 + total / 10 ** (gain / 20)))
+        print(f"integrator {stage}: transfer {forced[f'int{stage}_transfer_1']:.6f}, expected {expected:.6f}")
+        assert forced[f"int{stage}_transfer_1"] == pytest.approx(expected, rel=1e-12)
+    assert forced["int1_transfer_1"] == pytest.approx(model_bench.forced_gain(params)["int1_transfer_1"])
+    assert params["int3_gain_mid_db"] == 62.0
+
+
 def test_benches_fail_outside_signoff(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)

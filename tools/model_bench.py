@@ -11,6 +11,7 @@ import model_sim  # noqa: E402
 import params  # noqa: E402
 
 FORCED_GAIN_DB = 36.0
+FLOOR_GAIN_DB = 45.0
 DEFAULT_SEED = 1
 SNDR_YIELD_DB = 70.0
 
@@ -23,20 +24,29 @@ def progress(text):
     print(f"model_bench: {text}", file=sys.stderr, flush=True)
 
 
-def forced_gain(params_set, gain_db=FORCED_GAIN_DB):
-    """The same parameters with the first OTA's gain forced at every level.
+def forced_gain(params_set, gain_db=FORCED_GAIN_DB, stage=1):
+    """The same parameters with one integrator's OTA gain forced at every level.
 
     The measured transfer ratio holds the static error of the bench's own gain,
     so it is rescaled by the finite-gain factor at the forced gain over that at
     the measured mid-scale gain.
     """
     forced = dict(params_set)
-    ratios = (params_set["int1_sum_ratio"], params_set["int1_parasitic_ratio"])
-    forced["int1_transfer_1"] = params_set["int1_transfer_1"] * (
+    prefix = f"int{stage}_"
+    ratios = (params_set[prefix + "sum_ratio"], params_set[prefix + "parasitic_ratio"])
+    forced[prefix + "transfer_1"] = params_set[prefix + "transfer_1"] * (
         model_params.finite_gain_factor(gain_db, *ratios)
-        / model_params.finite_gain_factor(params_set["int1_gain_mid_db"], *ratios))
+        / model_params.finite_gain_factor(params_set[prefix + "gain_mid_db"], *ratios))
     for level in ("mid", "neg", "pos"):
-        forced[f"int1_gain_{level}_db"] = gain_db
+        forced[f"{prefix}gain_{level}_db"] = gain_db
+    return forced
+
+
+def floor_gains(params_set):
+    """The plan's leakage case: the first OTA at 36 dB and integrators 2 to 4 at their 45 dB floor."""
+    forced = forced_gain(params_set)
+    for stage in (2, 3, 4):
+        forced = forced_gain(forced, FLOOR_GAIN_DB, stage)
     return forced
 
 
@@ -80,6 +90,8 @@ def main():
             figures = calibrated(params_set, os.path.join(run_dir, "model"), seed)
             progress(f"calibrated run with the first OTA at {FORCED_GAIN_DB:g} dB")
             forced = calibrated(forced_gain(params_set), os.path.join(run_dir, "model_gain36"), seed)
+            progress(f"calibrated run with the first OTA at {FORCED_GAIN_DB:g} dB and the others at {FLOOR_GAIN_DB:g} dB")
+            floor = calibrated(floor_gains(params_set), os.path.join(run_dir, "model_floor"), seed)
     except (BenchError, params.ParamsError, model_params.ModelParamsError, model_sim.ModelError) as error:
         for line in str(error).splitlines():
             progress(f"FAILED {line}")
@@ -99,6 +111,10 @@ def main():
         "sndr_gain36_db": forced["sndr_db"],
         "calibration_k_gain36": forced["calibration_k"],
         "calibration_loss_gain36_db": forced["calibration_loss_db"],
+        "sndr_r4_db": floor["sndr_db"],
+        "calibration_k_r4": floor["calibration_k"],
+        "best_k_r4": floor["best_k"],
+        "calibration_loss_r4_db": floor["calibration_loss_db"],
         "sndr_70db_met": float(figures["sndr_db"] >= SNDR_YIELD_DB),
     }
     for name in ("int1_gain_mid_db", "int1_gain_pos_db", "int1_gain_neg_db", "int1_transfer_1", "int1_transfer_3",
