@@ -26,8 +26,9 @@ module modulator_logic (
   localparam int CHAIN_WIDTH = 27;
   localparam int SINC3_WIDTH = 36;  // dfast, up to 33,097,644,288
   localparam int DOUT_WIDTH = 46;   // dout, up to 33,815,316,553,728
-  localparam int ALPHA_WIDTH = 32;  // 250000 dY0 / 2^13, up to 1,130,722,901
-  localparam int BETA_WIDTH = 27;   // 2000 dU / 4 / 2^6, up to 60,337,500
+  localparam int ALPHA_WIDTH = 32;  // 250000 d3Y0 / 2^15, up to 666,040,771
+  localparam int BETA_WIDTH = 27;   // 2000 d3U / 4 / 2^8, up to 46,284,656
+  localparam int THIRD_WIDTH = 29;  // third difference of a word, up to 348,334,464 / 4
   localparam int SUM_WIDTH = 57;    // sum of alpha beta products and the shared adder
   localparam int SUM_K2_WIDTH = 56;
   localparam int SUM_K3_WIDTH = 49;
@@ -298,8 +299,11 @@ module modulator_logic (
   end
 
   // Search registers
-  // With a = dY0, b = dU / 4 and c = dV / 4 the power is
-  // P(k) = 16 sum (250000 a + 2000 k b + k^2 c)^2. The search forms
+  // The search scores third differences of the words, which offset the sinc5
+  // droop towards the band edge, so that thermal noise scatters the pick less
+  // than with first differences. With a = d3Y0 / 4,
+  // b = d3U / 16 and c = d3V / 16 the power is
+  // P(k) = 256 sum (250000 a + 2000 k b + k^2 c)^2. The search forms
   // alpha = 250000 a / 2^13, beta = 2000 b / 2^6 and gamma = c, and drops low
   // product bits so that P(k) - P(0) = 2^40 (s1 t + s2 t^2 + s3 t^3 + s4 t^4)
   // with t = k / 32 and s1 to s4 the four sums. The sum of a^2 adds the same
@@ -307,6 +311,10 @@ module modulator_logic (
   logic signed [ALPHA_WIDTH-1:0] alpha;
   logic signed [BETA_WIDTH-1:0]  beta;
   logic signed [V_WIDTH-1:0]     gamma;
+  logic signed [CHAIN_WIDTH-1:0] first_difference [3];
+  logic signed [CHAIN_WIDTH-1:0] first_last       [3];
+  logic signed [CHAIN_WIDTH-1:0] first_before     [3];
+  logic signed [THIRD_WIDTH-1:0] third_difference [3];
   logic signed [SUM_WIDTH-1:0]    sum_k1;
   logic signed [SUM_K2_WIDTH-1:0] sum_k2;
   logic signed [SUM_K3_WIDTH-1:0] sum_k3;
@@ -404,8 +412,8 @@ module modulator_logic (
 
   always_comb begin
     case (step)
-      StepAlpha:      product_shift = 5'd13;
-      StepBeta:       product_shift = 5'd6;
+      StepAlpha:      product_shift = 5'd15;
+      StepBeta:       product_shift = 5'd8;
       StepAlphaBeta:  product_shift = 5'd11;
       StepBetaBeta:   product_shift = 5'd14;
       StepAlphaGamma: product_shift = 5'd12;
@@ -502,22 +510,41 @@ module modulator_logic (
     end
   end
 
+  // Third differences of the words being decimated
+  always_comb begin
+    for (int chain = 0; chain < 3; chain++) begin
+      first_difference[chain] = sinc5_next[chain] - sinc5_word[chain];
+      third_difference[chain] = THIRD_WIDTH'(first_difference[chain])
+                                - 2 * THIRD_WIDTH'(first_last[chain])
+                                + THIRD_WIDTH'(first_before[chain]);
+    end
+  end
+
   // Search datapath
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
       alpha <= '0;
       beta <= '0;
       gamma <= '0;
+      for (int chain = 0; chain < 3; chain++) begin
+        first_last[chain] <= '0;
+        first_before[chain] <= '0;
+      end
       sum_k1 <= '0;
       sum_k2 <= '0;
       sum_k3 <= '0;
       sum_k4 <= '0;
     end else begin
-      // Take first differences of the words as they are decimated
+      // Take third differences of the words as they are decimated
+      // Scale d3V by 1/4 here, since the other two take their 1/4 in the shifts.
       if (decimate) begin
-        alpha <= ALPHA_WIDTH'(sinc5_next[0] - sinc5_word[0]);
-        beta <= BETA_WIDTH'(sinc5_next[1] - sinc5_word[1]);
-        gamma <= V_WIDTH'(sinc5_next[2] - sinc5_word[2]);
+        for (int chain = 0; chain < 3; chain++) begin
+          first_last[chain] <= first_difference[chain];
+          first_before[chain] <= first_last[chain];
+        end
+        alpha <= ALPHA_WIDTH'(third_difference[0]);
+        beta <= BETA_WIDTH'(third_difference[1]);
+        gamma <= V_WIDTH'(third_difference[2] >>> 2);
       end
 
       // Scale dY0 and dU in place, then accumulate the products

@@ -104,10 +104,11 @@ def reference_words(y1_bits, y2_bits, k):
 
 
 def search_differences(y1_bits, y2_bits):
-    """Return (dY0, dU, dV) of the decimated sinc5 words that the k search accumulates.
+    """Return (d3Y0, d3U, d3V) of the decimated sinc5 words that the k search accumulates.
 
-    The search skips the first 16 words and takes the first differences of
-    words 16 to 1915, each against the word before it.
+    The search skips the first 16 words and takes the third differences of
+    words 16 to 1915, each with the three words before it. Words before the
+    first one count as zero, as the logic's registers do after reset.
     """
     y0, u, v = cancellation_terms(y1_bits, y2_bits)
     words = [decimated(term, 5, 26) for term in (y0, u, v)]
@@ -115,13 +116,14 @@ def search_differences(y1_bits, y2_bits):
     if len(words[0]) < last:
         raise ValueError(f"the search needs {last} words, the bits give {len(words[0])}")
     return [
-        tuple(int(word[m]) - int(word[m - 1]) for word in words)
+        tuple(int(word[m]) - 3 * int(word[m - 1]) + 3 * int(word[m - 2]) - int(word[m - 3])
+              for word in words)
         for m in range(SEARCH_SETTLE_WORDS, last)
     ]
 
 
 def in_band_powers(differences):
-    """Return P(k) = sum of (10^6 dY0 + 2000 k dU + k^2 dV)^2 for every code, exactly."""
+    """Return P(k) = sum of (10^6 d3Y0 + 2000 k d3U + k^2 d3V)^2 for every code, exactly."""
     return {
         k: sum((10**6 * dy0 + 2000 * k * du + k * k * dv) ** 2 for dy0, du, dv in differences)
         for k in CODES

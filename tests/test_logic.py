@@ -152,9 +152,9 @@ def direct_words(y1_bits, y2_bits, k):
 
 # Extreme bit streams
 
-def linear_response(term, which):
+def linear_response(term, which, count=64):
     """Full-rate response of a term to one bit (0 y1, 1 y2) set against all zeros."""
-    count, start = 64, 8
+    start = 8
     base = np.zeros(count, dtype=np.int64)
     impulse = base.copy()
     impulse[start] = 1
@@ -162,14 +162,15 @@ def linear_response(term, which):
     return ((term(*pair) - term(base, base)) // 2)[start:]
 
 
-def extreme_window(term, order, sign):
+def extreme_window(term, order, sign, count=64):
     """Bits that drive the decimated term to its largest value of one sign.
 
     Returns the y1 and y2 bits of the window, whose last bit is the last one
-    the word filters, and the magnitude that the word then reaches.
+    the word filters, and the magnitude that the word then reaches. count
+    must hold the term's whole response to one bit.
     """
     kernel = sinc_kernel_direct(order)
-    responses = [np.convolve(linear_response(term, which), kernel) for which in (0, 1)]
+    responses = [np.convolve(linear_response(term, which, count), kernel) for which in (0, 1)]
     length = max(len(response) for response in responses)
     window = []
     for response in responses:
@@ -184,11 +185,13 @@ def chain_term(index):
     return lambda y1, y2: ideal.cancellation_terms(y1, y2)[index]
 
 
-def first_difference(term):
-    """Word-rate first difference of a term, as a full-rate sequence before sinc5."""
+def third_difference(term):
+    """Word-rate third difference of a term, as a full-rate sequence before sinc5."""
     def difference(y1, y2):
         values = term(y1, y2)
-        return values - np.concatenate([np.zeros(32, dtype=np.int64), values[:-32]])
+        for _ in range(3):
+            values = values - np.concatenate([np.zeros(32, dtype=np.int64), values[:-32]])
+        return values
     return difference
 
 
@@ -229,7 +232,7 @@ def extreme_stream(k):
 
 # Search reference for the logic's arithmetic
 
-ALPHA_SHIFT, BETA_SHIFT = 13, 6
+ALPHA_SHIFT, BETA_SHIFT, GAMMA_SHIFT = 15, 8, 2
 SUM_SHIFTS = {"alpha_beta": 11, "beta_beta": 14, "alpha_gamma": 12, "beta_gamma": 14,
               "gamma_gamma": 16}
 FIT_LIMIT = 2**28
@@ -242,7 +245,7 @@ def logic_sums(differences):
         assert du % 4 == 0 and dv % 4 == 0, "U and V move in steps of 4"
         alpha = (250000 * dy0) >> ALPHA_SHIFT
         beta = (2000 * (du // 4)) >> BETA_SHIFT
-        gamma = dv // 4
+        gamma = (dv // 4) >> GAMMA_SHIFT
         sums[0] += (alpha * beta) >> SUM_SHIFTS["alpha_beta"]
         sums[1] += (beta * beta) >> SUM_SHIFTS["beta_beta"]
         sums[1] += (alpha * gamma) >> SUM_SHIFTS["alpha_gamma"]
@@ -541,24 +544,25 @@ def test_search_picks_least_power(search_runs, name):
 
 
 def test_search_survives_worst_case_differences(bench):
-    print("running the search on bits that drive each word difference to its extremes")
+    print("running the search on bits that drive each third difference of the words to its extremes")
     rng = np.random.default_rng(17)
     y1, y2 = rng.integers(0, 2, size=(2, SEARCH_CYCLES))
     swings = []
     for index in range(3):
         for sign in (1, -1):
-            window_y1, window_y2, swing = extreme_window(first_difference(chain_term(index)), 5,
-                                                         sign)
-            word = 20 + 8 * len(swings)
+            window_y1, window_y2, swing = extreme_window(third_difference(chain_term(index)), 5,
+                                                         sign, count=160)
+            word = 20 + 12 * len(swings)
             end = SYNC_CYCLES + 26 + 32 * word
             y1[end - len(window_y1) + 1 : end + 1] = window_y1
             y2[end - len(window_y2) + 1 : end + 1] = window_y2
             swings.append(swing)
-    print(f"largest differences: Y0 {swings[0]}, U {swings[2]}, V {swings[4]}")
-    assert swings[0] > 2**25 and swings[2] // 4 > 2**20 and swings[4] // 4 > 2**25
+    print(f"largest third differences: Y0 {swings[0]}, U {swings[2]}, V {swings[4]}")
+    assert swings[0] > 2**26 and swings[2] // 4 > 2**22 and swings[4] // 4 > 2**26
 
     differences = ideal.search_differences(*seen_bits(y1, y2))
-    assert max(abs(dy0) for dy0, _, _ in differences) == swings[0]
+    for index in range(3):
+        assert max(abs(difference[index]) for difference in differences) == swings[2 * index]
     result, rows = bench(y1, y2)
     assert result.returncode == 0, result.stdout + result.stderr
     check_search_run(y1, y2, result.stdout, rows)
