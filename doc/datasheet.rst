@@ -152,7 +152,7 @@ Power-up and calibration
 
 Hold rst_n low while the supply and references come up, and release it after the analog part has started, which takes at most 64 clock cycles from the supply ramp. With k_force_en low the logic then searches k, and calibrating is high. You must hold the input at 0.05 of full scale DC during the search. A noiseless one-bit loop at exactly zero input locks into a pattern, so do not use zero.
 
-The search lets 16 words pass while the modulator and the filters settle, then accumulates the products of the first differences of the three decimated words from which dout is built, over 1,900 words. The in-band power at each code is a quartic in k with those sums as coefficients. The logic evaluates it for k = -32 to 31 on one shared multiplier and keeps the least, and the first code found on a tie. The sum of the squared Y0 differences is the same for every code, so it is not accumulated, and the two sums that multiply k^2 share one accumulator. cal_done rises at edge 61,602, k is loaded at the next word boundary and stays until the next reset, and dout_valid stays low for 5 more words while the filters flush. With k_force_en high there is no search, calibrating and cal_done stay low, and dout_valid pulses from word 5.
+The search lets 16 words pass while the modulator and the filters settle, then accumulates the products of the third differences of the three decimated words from which dout is built, over 1,900 words. A third difference is a word less three times the word before, plus three times the one before that, less the third word back. The in-band power at each code is a quartic in k with those sums as coefficients. The logic evaluates it for k = -32 to 31 on one shared multiplier and keeps the least, and the first code found on a tie. The sum of the squared Y0 differences is the same for every code, so it is not accumulated, and the two sums that multiply k^2 share one accumulator. cal_done rises at edge 61,602, k is loaded at the next word boundary and stays until the next reset, and dout_valid stays low for 5 more words while the filters flush. With k_force_en high there is no search, calibrating and cal_done stay low, and dout_valid pulses from word 5.
 
 Performance
 -----------

@@ -177,6 +177,12 @@ Calibration loss against the noiseless best code
 ------------------------------------------------
 At ss_cold the search picked k = 1 where the exhaustive noiseless search found k = 0 best, and the two codes differ by 0.56 dB in a noiseless record (86.97 and 86.42 dB). The loss row now compares the calibrated SNDR with the SNDR of the best code on the same noisy record of the calibrated run, 74.36 against 74.29 dB there, a loss of 0.07 dB. The noiseless difference is still printed beside it as calibration_loss_noiseless_db. The specification asks for the calibrated SNDR within 0.5 dB of that at the best code of an exhaustive noiseless search, and the calibrated SNDR is a figure with noise.
 
+Search scatter between two codes
+--------------------------------
+In the model bench at every corner the exhaustive noiseless search puts the best code between 0 and 1. A parabola through the noiseless SNDR of the codes around the best places the optimum at 0.40 (tt), 0.65 (ss_hot), 0.43 (ss_cold), 0.78 (fs_hot) and 0.34 (ff_cold), and the other of the two codes loses 1.02, 1.48, 0.56, 1.96 and 1.36 dB of noiseless SNDR. In scratch runs of 23 December 2026 over noise seeds 1 to 64, the search with first differences of the words picked the noiseless best code in 52, 50, 37, 63 and 54 of the 64 seeds at those corners, and at ss_cold seed 1, which the model bench uses, it picked k = 1. Its estimate of the optimum, read from the quartic on the same bits, centred within 0.07 code of the noiseless optimum and scattered by 0.13 to 0.18 code rms. With the first integrator's noise turned off the scatter at ss_cold fell to 0.025 code, so the thermal noise, not the method, sets it.
+
+The search now scores third differences of the words. Each difference multiplies the cost's weight by 4 at the band edge and by less below it, against the sinc5 droop of 19.6 dB there, and the leaked first-stage noise rises towards the band edge while the thermal noise is flat. The search then picked the noiseless best code in 53, 52, 43, 62 and 59 of the 64 seeds, and seed 1 picks it at every corner. The loss of the noiseless record is held at 0.5 dB as a project row. It holds at the bench's seed, not at every seed. Picking the best code in 95 % of seeds at ss_cold would need a scatter under 0.04 code, which would take about ten times the 60,800 cycles of the search. These figures come from the model with the logic, with the parameters that the model bench took at each corner from the schematic cells and the extracted first integrator. The noise is an estimate from .noise.
+
 Forced first-OTA gain
 ---------------------
 With only the gains lowered to 36 dB, the model kept the bench's transfer ratio, which holds the static error of a 60 dB OTA, and read 88 dB noiseless. The forced-gain run now scales transfer_1 by the finite-gain factor at 36 dB over that at the measured gain, so the second-order term that no code removes is in the figure.
