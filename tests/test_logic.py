@@ -425,6 +425,23 @@ def test_search_reference_known_answers():
         ideal.search_differences(np.zeros(1000, np.int64), np.zeros(1000, np.int64))
 
 
+def test_search_differences_are_third_differences(monkeypatch):
+    print("checking the search differences on words that follow m^3, m^2 and an impulse")
+    words = {"cube": np.arange(2000, dtype=np.int64) ** 3,
+             "square": np.arange(2000, dtype=np.int64) ** 2,
+             "impulse": (np.arange(2000) == 1000).astype(np.int64)}
+    bits = np.zeros(2000 * 32, np.int64)
+    for name, expected in (("cube", {6}), ("square", {0})):
+        monkeypatch.setattr(ideal, "decimated", lambda *_, values=words[name]: values)
+        differences = ideal.search_differences(bits, bits)
+        assert len(differences) == ideal.SEARCH_WORDS
+        assert {value for difference in differences for value in difference} == expected
+    monkeypatch.setattr(ideal, "decimated", lambda *_: words["impulse"])
+    differences = [difference[0] for difference in ideal.search_differences(bits, bits)]
+    assert differences[1000 - ideal.SEARCH_SETTLE_WORDS : 1004 - ideal.SEARCH_SETTLE_WORDS] == [1, -3, 3, -1]
+    assert sum(abs(value) for value in differences) == 8
+
+
 def test_search_model_keeps_exact_pick():
     print("checking that the dropped bits keep the exact pick on more streams")
     for leak, dc in ((0.995, 0.05), (0.97, 0.03), (1.02, -0.05), (1.03, 0.07)):

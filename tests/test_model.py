@@ -415,6 +415,9 @@ def test_calibration_loss_is_judged_on_the_noisy_bits(binary, tmp_path):
     assert result["best_k"] > 0
     assert result["calibration_loss_db"] == pytest.approx(result["sndr_at_best_k_db"] - result["sndr_db"])
     assert result["calibration_loss_db"] > 1.0
+    assert result["calibration_loss_noiseless_db"] == pytest.approx(
+        result["sndr_best_db"] - result["sndr_by_code"][-10])
+    assert result["calibration_loss_noiseless_db"] > 1.0
     print("the best code itself loses nothing")
     result = model_sim.evaluate(params, tmp_path, seed=2, k_force=result["best_k"])
     assert result["calibration_loss_db"] == 0.0
