@@ -183,6 +183,8 @@ In the model bench at every corner the exhaustive noiseless search puts the best
 
 The search now scores third differences of the words. Each difference multiplies the cost's weight by 4 at the band edge and by less below it, against the sinc5 droop of 19.6 dB there, and the leaked first-stage noise rises towards the band edge while the thermal noise is flat. The search then picked the noiseless best code in 53, 52, 43, 62 and 59 of the 64 seeds, and seed 1 picks it at every corner. The loss of the noiseless record is held at 0.5 dB as a project row. It holds at the bench's seed, not at every seed. Picking the best code in 95 % of seeds at ss_cold would need a scatter under 0.04 code, which would take about ten times the 60,800 cycles of the search. These figures come from the model with the logic, with the parameters that the model bench took at each corner from the schematic cells and the extracted first integrator. The noise is an estimate from .noise.
 
+The third differences add two registers of each word's first difference and their adders. In one run of tools/flow.py outside CI the routed logic has 12,032 cells of 127,769 um2, no DRC or antenna violation, 3.99 ns of setup slack at the slow corner and 0.190 ns of hold slack at the fast corner.
+
 Forced first-OTA gain
 ---------------------
 With only the gains lowered to 36 dB, the model kept the bench's transfer ratio, which holds the static error of a 60 dB OTA, and read 88 dB noiseless. The forced-gain run now scales transfer_1 by the finite-gain factor at 36 dB over that at the measured gain, so the second-order term that no code removes is in the figure.
