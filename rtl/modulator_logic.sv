@@ -28,7 +28,7 @@ module modulator_logic (
   localparam int DOUT_WIDTH = 46;   // dout, up to 33,815,316,553,728
   localparam int ALPHA_WIDTH = 32;  // 250000 d3Y0 / 2^15, up to 666,040,771
   localparam int BETA_WIDTH = 27;   // 2000 d3U / 4 / 2^8, up to 46,284,656
-  localparam int THIRD_WIDTH = 29;  // third difference of a word, up to 348,334,464 / 4
+  localparam int THIRD_WIDTH = 29;  // third difference of a word, up to 87,299,296
   localparam int SUM_WIDTH = 57;    // sum of alpha beta products and the shared adder
   localparam int SUM_K2_WIDTH = 56;
   localparam int SUM_K3_WIDTH = 49;
@@ -547,7 +547,7 @@ module modulator_logic (
         gamma <= V_WIDTH'(third_difference[2] >>> 2);
       end
 
-      // Scale dY0 and dU in place, then accumulate the products
+      // Scale d3Y0 and d3U in place, then accumulate the products
       case (step)
         StepAlpha:      alpha <= ALPHA_WIDTH'(total);
         StepBeta:       beta <= BETA_WIDTH'(total);
