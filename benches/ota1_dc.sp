@@ -70,10 +70,10 @@ esrcn csrcn 0 xota1.srcn 0 1
 etail ctail 0 xota1.tail 0 1
 eoutp coutp 0 outp 0 1
 eoutn coutn 0 outn 0 1
-xcsinkp cfoldp vbn vss vss sky130_fd_pr__nfet_01v8 W=9.9 L=2 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
-xcsinkn cfoldn vbn vss vss sky130_fd_pr__nfet_01v8 W=9.9 L=2 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
-xccmp cfoldp cm vss vss sky130_fd_pr__nfet_01v8 W=9.9 L=2 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
-xccmn cfoldn cm vss vss sky130_fd_pr__nfet_01v8 W=9.9 L=2 nf=1 ad=2.871 as=2.871 pd=20.38 ps=20.38
+xcsinkp cfoldp vbn vss vss sky130_fd_pr__nfet_01v8 W=12.9 L=3 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38
+xcsinkn cfoldn vbn vss vss sky130_fd_pr__nfet_01v8 W=12.9 L=3 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38
+xccmp cfoldp cm vss vss sky130_fd_pr__nfet_01v8 W=12.9 L=3 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38
+xccmn cfoldn cm vss vss sky130_fd_pr__nfet_01v8 W=12.9 L=3 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38
 xccasnp coutp vbnc cfoldp vss sky130_fd_pr__nfet_01v8 W=13.2 L=0.5 nf=1 ad=3.828 as=3.828 pd=26.98 ps=26.98
 xccasnn coutn vbnc cfoldn vss sky130_fd_pr__nfet_01v8 W=13.2 L=0.5 nf=1 ad=3.828 as=3.828 pd=26.98 ps=26.98
 xccaspp coutp vbpc csrcp vdd sky130_fd_pr__pfet_01v8_lvt W=13.46 L=1 nf=1 ad=3.903 as=3.903 pd=27.5 ps=27.5

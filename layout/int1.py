@@ -611,7 +611,7 @@ def ota1():
     cap_top = grid(top - 1.0)
     rise = cap_top + PLATE_RISE
     right = 0.0
-    for side, cc, cs in ((-1, "xccp", "xcsp"), (1, "xccn", "xcsn")):
+    for side, cc, cs, load in ((-1, "xccp", "xcsp", "xclp"), (1, "xccn", "xcsn", "xcln")):
         (plate, base), sizes = devices[cs][0][:2], devices[cs][2]
         w, l = sizes["w"], sizes["l"]
         xs, xb = joints["n"][plate][0], joints["n"][base][0]
@@ -629,21 +629,24 @@ def ota1():
             sheet.box("met3", xn - 0.2, low, xn + 0.2, yp + 0.2)
             sheet.box("met3", min(xn, xp) - 0.2, yp - 0.2, max(xn, xp) + 0.2, yp + 0.2)
 
-        # Cc beyond, leads to the switch tracks
-        (top_net, bottom_net), sizes = devices[cc][0][:2], devices[cc][2]
-        w_cc, l_cc = sizes["w"], sizes["l"]
-        if w_cc < 2.6:
-            raise ValueError(f"{cc} is too narrow for its two leads")
-        x_cc = grid(x - 3.0 - w_cc if side < 0 else x + w + 3.0)
-        mim(sheet, x_cc, cap_top - l_cc, w_cc, l_cc)
-        outer, inner = (x_cc + 0.8, x_cc + w_cc - 0.8) if side < 0 else (x_cc + w_cc - 0.8, x_cc + 0.8)
-        sheet.box("met4", outer - 0.3, cap_top - 0.5, outer + 0.3, rise + 0.25)
-        sheet.via3(outer, rise)
-        sheet.box("met3", outer - 0.2, rise, outer + 0.2, tracks.y[top_net])
-        tracks.add(top_net, outer, "via2")
-        sheet.box("met3", inner - 0.3, cap_top, inner + 0.3, tracks.y[bottom_net])
-        tracks.add(bottom_net, inner, "via2")
-        right = max(right, x_cc + w_cc)
+        # Cc and the load capacitor beyond, leads to the switch tracks
+        edge = x if side < 0 else x + w
+        for name in (cc, load):
+            (top_net, bottom_net), sizes = devices[name][0][:2], devices[name][2]
+            w_c, l_c = sizes["w"], sizes["l"]
+            if w_c < 2.6:
+                raise ValueError(f"{name} is too narrow for its two leads")
+            x_c = grid(edge - 3.0 - w_c if side < 0 else edge + 3.0)
+            mim(sheet, x_c, cap_top - l_c, w_c, l_c)
+            outer, inner = (x_c + 0.8, x_c + w_c - 0.8) if side < 0 else (x_c + w_c - 0.8, x_c + 0.8)
+            sheet.box("met4", outer - 0.3, cap_top - 0.5, outer + 0.3, rise + 0.25)
+            sheet.via3(outer, rise)
+            sheet.box("met3", outer - 0.2, rise, outer + 0.2, tracks.y[top_net])
+            tracks.add(top_net, outer, "via2")
+            sheet.box("met3", inner - 0.3, cap_top, inner + 0.3, tracks.y[bottom_net])
+            tracks.add(bottom_net, inner, "via2")
+            edge = x_c if side < 0 else x_c + w_c
+            right = max(right, x_c + w_c)
 
     start = max(max(edge for _, edge in extent), right) + 3.0
     missing = finish(sheet, groups, ports, start, OTA_SPINES)

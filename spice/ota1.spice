@@ -11,17 +11,17 @@ xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt W=1000 L=1 nf=76 ad=145 as
 xmin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt W=1000 L=1 nf=76 ad=145 as=148.8 pd=1022 ps=1049
 
 * folding sinks, part on vbn and part on the common-mode control
-* 270 uA a side, nine tenths of the tail, in L 2 fingers of W 9.9, which carry the
+* 270 uA a side, nine tenths of the tail, in L 3 fingers of W 12.9, which carry the
 * 10 uA of the vbn unit (W=7 L=1) at its gate voltage: gm/ID 14, vdsat 0.10 to
 * 0.16 V over the corners. With the sinks close to the tail, the folding node of the
 * side that takes the whole tail in a full-scale step rises only to about 0.8 V.
-* L 2 gives each finger 2.8 times the unit's gate area, for the 1/f noise that the
+* L 3 gives each finger 5.5 times the unit's gate area, for the 1/f noise that the
 * sinks set in band. Only a quarter sits on the common-mode control, so that its
 * gate capacitance leaves the switched-capacitor loop fast at power-up.
-xmsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=198 L=2 nf=20 ad=28.71 as=31.58 pd=203.8 ps=224.2
-xmsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=198 L=2 nf=20 ad=28.71 as=31.58 pd=203.8 ps=224.2
-xmcmp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 W=69.3 L=2 nf=7 ad=11.48 as=11.48 pd=81.52 ps=81.52
-xmcmn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 W=69.3 L=2 nf=7 ad=11.48 as=11.48 pd=81.52 ps=81.52
+xmsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 W=258 L=3 nf=20 ad=37.41 as=41.15 pd=263.8 ps=290.2
+xmsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 W=258 L=3 nf=20 ad=37.41 as=41.15 pd=263.8 ps=290.2
+xmcmp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 W=90.3 L=3 nf=7 ad=14.96 as=14.96 pd=105.5 ps=105.5
+xmcmn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 W=90.3 L=3 nf=7 ad=14.96 as=14.96 pd=105.5 ps=105.5
 
 * cascodes
 * gm/ID 20 at L 0.5: 120 uA, low vdsat so the cascode stays saturated at the 0.44 V output;
@@ -69,4 +69,10 @@ xms2n sharen p1 outn vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.121
 xms2p sharen p1b outn vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms3n refn p1 cmsense vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms3p refn p1b cmsense vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* load capacitors, 1 pF a side
+* The load narrows the band of the noise that Cs traps at the end of phase 2, by
+* 0.6 dB at tt, and costs little settling because the sinks nearly match the tail.
+xclp outp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcln outn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends ota1
