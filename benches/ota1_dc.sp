@@ -74,8 +74,8 @@ xcsinkp cfoldp vbn vss vss sky130_fd_pr__nfet_01v8 W=12.9 L=3 nf=1 ad=3.741 as=3
 xcsinkn cfoldn vbn vss vss sky130_fd_pr__nfet_01v8 W=12.9 L=3 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38
 xccmp cfoldp cm vss vss sky130_fd_pr__nfet_01v8 W=12.9 L=3 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38
 xccmn cfoldn cm vss vss sky130_fd_pr__nfet_01v8 W=12.9 L=3 nf=1 ad=3.741 as=3.741 pd=26.38 ps=26.38
-xccasnp coutp vbnc cfoldp vss sky130_fd_pr__nfet_01v8 W=13.2 L=0.5 nf=1 ad=3.828 as=3.828 pd=26.98 ps=26.98
-xccasnn coutn vbnc cfoldn vss sky130_fd_pr__nfet_01v8 W=13.2 L=0.5 nf=1 ad=3.828 as=3.828 pd=26.98 ps=26.98
+xccasnp coutp vbnc cfoldp vss sky130_fd_pr__nfet_01v8 W=18.28 L=0.5 nf=1 ad=5.301 as=5.301 pd=37.14 ps=37.14
+xccasnn coutn vbnc cfoldn vss sky130_fd_pr__nfet_01v8 W=18.28 L=0.5 nf=1 ad=5.301 as=5.301 pd=37.14 ps=37.14
 xccaspp coutp vbpc csrcp vdd sky130_fd_pr__pfet_01v8_lvt W=13.46 L=1 nf=1 ad=3.903 as=3.903 pd=27.5 ps=27.5
 xccaspn coutn vbpc csrcn vdd sky130_fd_pr__pfet_01v8_lvt W=13.46 L=1 nf=1 ad=3.903 as=3.903 pd=27.5 ps=27.5
 xcsrcp csrcp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=13.5 L=0.5 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58

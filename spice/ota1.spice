@@ -25,9 +25,9 @@ xmcmn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 W=90.3 L=3 nf=7 ad=14.96 as=14.
 
 * cascodes
 * gm/ID 20 at L 0.5: 120 uA, low vdsat so the cascode stays saturated at the 0.44 V output;
-* W 1.3 times the vbnc replica's width per uA lifts the folding nodes 10 mV for the long sinks
-xmcasnp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=171.6 L=0.5 nf=13 ad=26.8 as=26.8 pd=188.9 ps=188.9
-xmcasnn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 W=171.6 L=0.5 nf=13 ad=26.8 as=26.8 pd=188.9 ps=188.9
+* W 1.8 times the vbnc replica's width per uA lifts the folding nodes 20 mV for the long sinks
+xmcasnp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=237.6 L=0.5 nf=13 ad=37.1 as=37.1 pd=259.9 ps=259.9
+xmcasnn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 W=237.6 L=0.5 nf=13 ad=37.1 as=37.1 pd=259.9 ps=259.9
 * lvt keeps vbpc well above ground at ss_cold; L 1 for output resistance, 120 uA at
 * the vbpc replica's 0.12 uA/um for a low vdsat at the 1.16 V output
 xmcaspp outp vbpc srcp vdd sky130_fd_pr__pfet_01v8_lvt W=996 L=1 nf=74 ad=144.4 as=148.3 pd=1017 ps=1045
