@@ -17,14 +17,16 @@ xbias ibias vbn vbnc vbp vbpc vicm vdd vss bias
 
 * 10 MHz clock through 100 ohm, phase 2 while high
 * Hold phase 2 for 200 ns in the measured cycles (6, 7, 8, 11 and 14), so that
-* each final value is read 150 ns after the 40 ns point
-vclk clksrc 0 pwl(0n 0 50n 0 51n {vdd} 100n {vdd} 101n 0 150n 0 151n {vdd} 200n {vdd} 201n 0 250n 0
+* each final value is read 150 ns after the 40 ns point. From 2.3 us a second
+* source adds five ordinary cycles.
+vclk clksrc clkrun pwl(0n 0 50n 0 51n {vdd} 100n {vdd} 101n 0 150n 0 151n {vdd} 200n {vdd} 201n 0 250n 0
 + 251n {vdd} 300n {vdd} 301n 0 350n 0 351n {vdd} 400n {vdd} 401n 0 450n 0 451n {vdd} 500n {vdd} 501n
 + 0 550n 0 551n {vdd} 600n {vdd} 601n 0 650n 0 651n {vdd} 850n {vdd} 851n 0 900n 0 901n {vdd} 1100n
 + {vdd} 1101n 0 1150n 0 1151n {vdd} 1350n {vdd} 1351n 0 1400n 0 1401n {vdd} 1450n {vdd} 1451n 0
 + 1500n 0 1501n {vdd} 1550n {vdd} 1551n 0 1600n 0 1601n {vdd} 1800n {vdd} 1801n 0 1850n 0 1851n
 + {vdd} 1900n {vdd} 1901n 0 1950n 0 1951n {vdd} 2000n {vdd} 2001n 0 2050n 0 2051n {vdd} 2250n {vdd}
 + 2251n 0)
+vclkrun clkrun 0 pulse(0 {vdd} 2300n 1n 1n 49n 100n)
 rclk clksrc clk 100
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clkgen
 
@@ -46,35 +48,39 @@ rrefn refnsrc vrefn 10
 *      INT2 +0.15 V ending at -0.18 V
 *  11: INT2 +0.51 V ending at +0.72 V, from 0.21 V set by cycles 9 and 10
 *  14: INT2 -0.51 V ending at -0.72 V, from -0.21 V set by cycles 12 and 13
-* No state leaves +-0.72 V (INT2) or +-0.69 V (INT3, INT4) in any cycle.
+* Ordinary cycles 15 to 19 then step INT2 by +0.36, +0.36, +0.36, +0.24 and
+* -0.51 V from -0.72, -0.36, 0, +0.36 and +0.6 V, with INT3 and INT4 within
+* +-0.59 V. No state leaves +-0.72 V (INT2) or +-0.69 V (INT3, INT4) in any cycle.
 
 * first integrator stand-in
 * Drive INT2 through 1 kohm and 0.5 pF a side in place of the OTA1 output,
 * with x changing 25 ns into phase 2 while the sampling switches are open
 vinp inpsrc 0 pwl(0n 0.65 75n 0.65 76n 0.95 175n 0.95 176n 0.767 275n 0.767 276n 0.794 375n 0.794
 + 376n 0.806 475n 0.806 476n 0.803 575n 0.803 576n 0.44 675n 0.44 676n 0.56 925n 0.56 926n 1.1 1175n
-+ 1.1 1176n 0.995 1525n 0.995 1526n 1.16 1625n 1.16 1626n 0.485 1975n 0.485 1976n 0.44)
++ 1.1 1176n 0.995 1525n 0.995 1526n 1.16 1625n 1.16 1626n 0.485 1975n 0.485 1976n 0.44 2100n 0.44
++ 2101n 1.01 2525n 1.01 2526n 0.89 2625n 0.89 2626n 0.44)
 rinp inpsrc in2p 1k
 cinp in2p 0 0.5p
 vinn innsrc 0 pwl(0n 0.95 75n 0.95 76n 0.65 175n 0.65 176n 0.833 275n 0.833 276n 0.806 375n 0.806
 + 376n 0.794 475n 0.794 476n 0.797 575n 0.797 576n 1.16 675n 1.16 676n 1.04 925n 1.04 926n 0.5 1175n
-+ 0.5 1176n 0.605 1525n 0.605 1526n 0.44 1625n 0.44 1626n 1.115 1975n 1.115 1976n 1.16)
++ 0.5 1176n 0.605 1525n 0.605 1526n 0.44 1625n 0.44 1626n 1.115 1975n 1.115 1976n 1.16 2100n 1.16
++ 2101n 0.59 2525n 0.59 2526n 0.71 2625n 0.71 2626n 1.16)
 rinn innsrc in2n 1k
 cinn in2n 0 0.5p
 
 * held comparator bits
 * Change the bits 5 ns into phase 1, as the SR latches would after the strobe
 vy1 y1src 0 pwl(0n 0 105n 0 106n {vdd} 305n {vdd} 306n 0 855n 0 856n {vdd} 1455n {vdd} 1456n 0 1805n
-+ 0 1806n {vdd})
++ 0 1806n {vdd} 2255n {vdd} 2256n 0 2655n 0 2656n {vdd})
 ry1 y1src y1 100
 vy1b y1bsrc 0 pwl(0n {vdd} 105n {vdd} 106n 0 305n 0 306n {vdd} 855n {vdd} 856n 0 1455n 0 1456n {vdd}
-+ 1805n {vdd} 1806n 0)
++ 1805n {vdd} 1806n 0 2255n 0 2256n {vdd} 2655n {vdd} 2656n 0)
 ry1b y1bsrc y1b 100
 vy2 y2src 0 pwl(0n {vdd} 105n {vdd} 106n 0 305n 0 306n {vdd} 605n {vdd} 606n 0 1355n 0 1356n {vdd}
-+ 2005n {vdd} 2006n 0)
++ 2005n {vdd} 2006n 0 2555n 0 2556n {vdd})
 ry2 y2src y2 100
 vy2b y2bsrc 0 pwl(0n 0 105n 0 106n {vdd} 305n {vdd} 306n 0 605n 0 606n {vdd} 1355n {vdd} 1356n 0
-+ 2005n 0 2006n {vdd})
++ 2005n 0 2006n {vdd} 2555n {vdd} 2556n 0)
 ry2b y2bsrc y2b 100
 
 * integrator chain as in the modulator
@@ -101,7 +107,7 @@ cq2b q2b 0 5f
 
 .control
 save v(in2p) v(in2n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) v(p1d) v(p2) v(p2d) v(vdd)
-tran 1n 2260n
+tran 1n 2810n
 let half = v(vdd)[0]/2
 let low = v(vdd)[0]*0.1
 let high = v(vdd)[0]*0.9
@@ -266,5 +272,74 @@ print transfer3_1_pct transfer3_2_pct level3_1_v level3_2_v ideal3_1_v ideal3_2_
 print transfer4_1_pct transfer4_2_pct level4_1_v level4_2_v ideal4_1_v ideal4_2_v settle4_1_pct settle4_2_pct
 print transfer2_err_pct transfer2_all_max_pct transfer3_err_pct transfer4_err_pct transfer_err_max_pct
 print settle2_err_pct settle3_err_pct settle4_err_pct settle_err_max_pct final_time_ns
+
+* INT2 on its ordinary cycles 2 to 5, 9, 10, 12, 13 and 15 to 19, each level read
+* 0.5 ns before the clock rises, at the end of phase 1 where INT3 samples it, with
+* the change of x from each cycle to the next
+meas tran cycle2_start_1_v find i2 at=249.5n
+meas tran cycle2_end_1_v find i2 at=349.5n
+let cycle2_ideal_1_v = -0.183
+let cycle2_change_1_v = 0.054
+print cycle2_ideal_1_v cycle2_change_1_v
+meas tran cycle2_start_2_v find i2 at=349.5n
+meas tran cycle2_end_2_v find i2 at=449.5n
+let cycle2_ideal_2_v = 0.144
+let cycle2_change_2_v = 0.024
+print cycle2_ideal_2_v cycle2_change_2_v
+meas tran cycle2_start_3_v find i2 at=449.5n
+meas tran cycle2_end_3_v find i2 at=549.5n
+let cycle2_ideal_3_v = 0.156
+let cycle2_change_3_v = -0.006
+print cycle2_ideal_3_v cycle2_change_3_v
+meas tran cycle2_start_4_v find i2 at=549.5n
+meas tran cycle2_end_4_v find i2 at=649.5n
+let cycle2_ideal_4_v = 0.153
+let cycle2_change_4_v = -0.726
+print cycle2_ideal_4_v cycle2_change_4_v
+meas tran cycle2_start_5_v find i2 at=1399.5n
+meas tran cycle2_end_5_v find i2 at=1499.5n
+let cycle2_ideal_5_v = 0.045
+let cycle2_change_5_v = 0.0
+print cycle2_ideal_5_v cycle2_change_5_v
+meas tran cycle2_start_6_v find i2 at=1499.5n
+meas tran cycle2_end_6_v find i2 at=1599.5n
+let cycle2_ideal_6_v = 0.345
+let cycle2_change_6_v = 0.33
+print cycle2_ideal_6_v cycle2_change_6_v
+meas tran cycle2_start_7_v find i2 at=1849.5n
+meas tran cycle2_end_7_v find i2 at=1949.5n
+let cycle2_ideal_7_v = -0.465
+let cycle2_change_7_v = 0.0
+print cycle2_ideal_7_v cycle2_change_7_v
+meas tran cycle2_start_8_v find i2 at=1949.5n
+meas tran cycle2_end_8_v find i2 at=2049.5n
+let cycle2_ideal_8_v = -0.465
+let cycle2_change_8_v = -0.09
+print cycle2_ideal_8_v cycle2_change_8_v
+meas tran cycle2_start_9_v find i2 at=2299.5n
+meas tran cycle2_end_9_v find i2 at=2399.5n
+let cycle2_ideal_9_v = 0.36
+let cycle2_change_9_v = 0.0
+print cycle2_ideal_9_v cycle2_change_9_v
+meas tran cycle2_start_10_v find i2 at=2399.5n
+meas tran cycle2_end_10_v find i2 at=2499.5n
+let cycle2_ideal_10_v = 0.36
+let cycle2_change_10_v = 0.0
+print cycle2_ideal_10_v cycle2_change_10_v
+meas tran cycle2_start_11_v find i2 at=2499.5n
+meas tran cycle2_end_11_v find i2 at=2599.5n
+let cycle2_ideal_11_v = 0.36
+let cycle2_change_11_v = -0.24
+print cycle2_ideal_11_v cycle2_change_11_v
+meas tran cycle2_start_12_v find i2 at=2599.5n
+meas tran cycle2_end_12_v find i2 at=2699.5n
+let cycle2_ideal_12_v = 0.24
+let cycle2_change_12_v = -0.9
+print cycle2_ideal_12_v cycle2_change_12_v
+meas tran cycle2_start_13_v find i2 at=2699.5n
+meas tran cycle2_end_13_v find i2 at=2799.5n
+let cycle2_ideal_13_v = -0.51
+let cycle2_change_13_v = 0.0
+print cycle2_ideal_13_v cycle2_change_13_v
 .endc
 .end

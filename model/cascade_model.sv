@@ -75,8 +75,13 @@ module cascade_model
       settings[n].gain_neg_db = take($sformatf("int%0d_gain_neg_db", n));
       settings[n].gain_pos_db = take($sformatf("int%0d_gain_pos_db", n));
       settings[n].swing_v = take($sformatf("int%0d_swing_v", n));
+      settings[n].transfer_0 = take($sformatf("int%0d_transfer_0", n));
       settings[n].transfer_1 = take($sformatf("int%0d_transfer_1", n));
+      settings[n].transfer_2 = take($sformatf("int%0d_transfer_2", n));
       settings[n].transfer_3 = take($sformatf("int%0d_transfer_3", n));
+      settings[n].level_1 = take($sformatf("int%0d_level_1", n));
+      settings[n].level_2 = take($sformatf("int%0d_level_2", n));
+      settings[n].level_step = take($sformatf("int%0d_level_step", n));
       settings[n].offset_v = take($sformatf("int%0d_offset_v", n));
       settings[n].noise_v = take($sformatf("int%0d_noise_v", n));
       if (settings[n].swing_v <= 0.0)

@@ -27,7 +27,7 @@ module delaying_integrator
   real state;
   real volts, gain_db, gain, leak;
   real first_dac, second_dac;
-  real step, step_volts, transfer_error;
+  real step, step_volts, transfer_error, cycle_error;
   real offset_term, noise_term;
 
   initial state = 0.0;
@@ -61,21 +61,26 @@ module delaying_integrator
   assign second_dac = second_bit ? SECOND_DAC_GAIN : -SECOND_DAC_GAIN;
   assign step = INPUT_GAIN * signal - first_dac - second_dac;
   assign step_volts = step * reference;
-  assign transfer_error = step * (settings.transfer_1 - 1.0
+  assign transfer_error = step * (settings.transfer_1 - 1.0 + settings.transfer_2 * step_volts
                                   + settings.transfer_3 * step_volts * step_volts);
+
+  // Add the fitted cycle terms: a constant, the start level and its product with the step
+  assign cycle_error = (settings.transfer_0 + settings.level_1 * volts
+                        + settings.level_2 * volts * volts
+                        + settings.level_step * volts * step_volts) / reference;
 
   // Refer the OTA offset and noise to the output
   assign offset_term = settings.sum_ratio * settings.offset_v / reference;
   assign noise_term = settings.sum_ratio * settings.noise_v * noise / reference;
 
-  // Update v = a(v) v + s (t1 + t3 s^2) + offset + noise
-  // The step goes in term by term and its error after it, so that ideal
+  // Update v = a(v) v + s (t1 + t2 s + t3 s^2) + t0 + l1 v + l2 v^2 + ls v s + offset + noise
+  // The step goes in term by term and its errors after it, so that ideal
   // settings add only exact zeros to the ideal equation.
   always @(posedge clk) begin
     if (load) state <= load_level;
     else
       state <= leak * state + INPUT_GAIN * signal - first_dac - second_dac + transfer_error
-               + offset_term + noise_term;
+               + cycle_error + offset_term + noise_term;
   end
 
 endmodule

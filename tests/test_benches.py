@@ -62,26 +62,68 @@ def test_replay_errors_take_the_worst_cycle_in_either_order():
     replayed = np.tile(np.array([[0.1], [0.2], [0.3]]), (1, 4))
     replayed[0, 0] += 0.006
     replayed[2, 1] -= 0.003
-    errors = bench.replay_errors_pct(states, replayed)
-    assert errors["i1"] == pytest.approx(1.0)
-    assert errors["i2"] == pytest.approx(0.5)
-    assert errors["i3"] == pytest.approx(0.0, abs=1e-12)
+    largest, rms = bench.replay_errors_pct(states, replayed)
+    assert largest["i1"] == pytest.approx(1.0)
+    assert largest["i2"] == pytest.approx(0.5)
+    assert largest["i3"] == pytest.approx(0.0, abs=1e-12)
+    assert rms["i1"] == pytest.approx(1.0 / 3**0.5)
+    moved = np.tile(np.array([[0.1], [0.2], [0.3]]), (1, 4))
+    moved[2, 0] -= 0.006
+    moved[0, 1] += 0.003
+    moved_largest, moved_rms = bench.replay_errors_pct(states, moved)
+    assert moved_largest == pytest.approx(largest) and moved_rms == pytest.approx(rms)
     with pytest.raises(bench.BenchError, match="replay of i1"):
         bench.replay_errors_pct(states, replayed[:2])
 
 
-def test_leak_and_gain_fit_recovers_a_known_integrator():
-    print("INT1 with a = 0.998 and b = 0.995 on random bits")
+def test_replay_ratio_of_model_to_ideal():
+    ratios = bench.replay_ratios({"i1": 0.01, "i2": 0.05}, {"i1": 0.04, "i2": 0.05})
+    assert ratios == {"i1": pytest.approx(0.25), "i2": pytest.approx(1.0)}
+    with pytest.raises(bench.BenchError, match="i2"):
+        bench.replay_ratios({"i1": 0.01, "i2": 0.05}, {"i1": 0.04, "i2": 0.0})
+    with pytest.raises(bench.BenchError, match="i2"):
+        bench.replay_ratios({"i1": 0.01, "i2": 0.05}, {"i1": 0.04})
+
+
+def known_integrator(leak=0.998, gain=0.995, constant=-3e-4, scatter=1e-5, input_volts=0.3):
     generator = np.random.default_rng(1)
     y1 = np.where(generator.random(101) > 0.5, 1.0, -1.0)
     state = [0.05]
     for bit in y1[:-1]:
-        state.append(0.998 * state[-1] + 0.995 * (0.25 * 0.3 - 0.25 * bit * 0.6))
-    states = {"i1": np.array(state)}
-    bits = {"y1": y1, "y2": np.ones(101)}
-    leak, factor = bench.fit_leak_gain(states, bits, 0.3, "i1")
-    assert leak == pytest.approx(0.998, abs=1e-9)
-    assert factor == pytest.approx(0.995, abs=1e-9)
+        state.append(leak * state[-1] + gain * (0.25 * input_volts - 0.25 * bit * 0.6) + constant
+                     + scatter * generator.standard_normal())
+    return {"i1": np.array(state)}, {"y1": y1, "y2": np.ones(101)}
+
+
+def test_leak_and_gain_fit_recovers_a_known_integrator():
+    print("INT1 with a = 0.998, b = 0.995 and c = -0.3 mV on random bits, 10 uV scatter")
+    states, bits = known_integrator()
+    start, step, end = bench.integrator_steps(states, bits, 0.3, "i1")
+    fit = bench.fit_leak_gain(start, step, end)
+    for term, value in (("leak", 0.998), ("gain", 0.995), ("constant", -3e-4)):
+        print(f"  {term} {fit[term]:.6g} +- {fit[term + '_se']:.2g}")
+        assert abs(fit[term] - value) < 4 * fit[f"{term}_se"]
+    assert fit["constant"] == pytest.approx(-3e-4, abs=2e-5)
+    assert 0 < fit["leak_se"] < 1e-3
+
+    print("the same run at -0.3 V input gives the same leak")
+    states, bits = known_integrator(input_volts=-0.3)
+    other = bench.fit_leak_gain(*bench.integrator_steps(states, bits, -0.3, "i1"))
+    assert abs(other["leak"] - fit["leak"]) < 4 * (fit["leak_se"] + other["leak_se"])
+
+    with pytest.raises(bench.BenchError):
+        bench.fit_leak_gain(start[:3], step[:3], end[:3])
+    with pytest.raises(bench.BenchError):
+        bench.fit_leak_gain(np.zeros(20), np.full(20, 0.1), np.ones(20))
+
+
+@pytest.mark.parametrize("fit, model, floor, expected", [
+    ((0.9990, 1e-4), (0.9998, 1e-4), 2e-4, 0.0008 / (3 * 2**0.5 * 1e-4)),
+    ((0.9998, 1e-4), (0.9990, 1e-4), 2e-4, 0.0008 / (3 * 2**0.5 * 1e-4)),
+    ((0.9990, 1e-6), (0.9991, 1e-6), 2e-4, 0.5),
+])
+def test_agreement_in_both_orders(fit, model, floor, expected):
+    assert bench.agreement(fit, model, floor) == pytest.approx(expected)
 
 
 def test_model_leak_formula():

@@ -26,9 +26,11 @@ GAINS = {1: (0.25, 0.25, 0.0), 2: (0.5, 0.25, 0.0), 3: (1.0, 0.375, 0.25), 4: (0
 # every term of the integrator equation away from its ideal value
 ROUGH = {
     1: dict(parasitic_ratio=0.1, gain_neg_db=30.0, gain_mid_db=40.0, gain_pos_db=50.0, swing_v=0.3,
-            transfer_1=0.98, transfer_3=-0.4, offset_v=2e-3),
+            transfer_1=0.98, transfer_3=-0.4, offset_v=2e-3, transfer_0=-3e-4, level_1=-2e-3,
+            transfer_2=0.02, level_2=-0.01, level_step=0.03),
     2: dict(parasitic_ratio=0.05, gain_neg_db=45.0, gain_mid_db=48.0, gain_pos_db=42.0,
-            swing_v=0.5, transfer_1=0.99, transfer_3=0.3, offset_v=-3e-3),
+            swing_v=0.5, transfer_1=0.99, transfer_3=0.3, offset_v=-3e-3, transfer_0=2e-4, level_1=1e-3,
+            transfer_2=-0.01, level_2=0.02, level_step=-0.02),
     3: dict(parasitic_ratio=0.2, gain_neg_db=46.0, gain_mid_db=50.0, gain_pos_db=44.0, swing_v=0.6,
             transfer_1=0.995, transfer_3=-0.1, offset_v=1e-3),
     4: dict(parasitic_ratio=0.1, gain_neg_db=47.0, gain_mid_db=52.0, gain_pos_db=49.0,
@@ -77,8 +79,9 @@ def expected_next(record, params, stage):
     open_loop = 10 ** (gain_db / 20)
     leak = ((1 + (1 + field("parasitic_ratio")) / open_loop)
             / (1 + (1 + field("sum_ratio") + field("parasitic_ratio")) / open_loop))
-    return (leak * state + step * (field("transfer_1") + field("transfer_3") * step**2)
-            + field("sum_ratio") * field("offset_v"))
+    return (leak * state + step * (field("transfer_1") + field("transfer_2") * step + field("transfer_3") * step**2)
+            + field("transfer_0") + field("level_1") * state + field("level_2") * state**2
+            + field("level_step") * state * step + field("sum_ratio") * field("offset_v"))
 
 
 @pytest.fixture(scope="module")

@@ -110,6 +110,86 @@ def test_transfer_fit_rejects_bad_series(ideal, transfer):
         model_params.fit_transfer(ideal, transfer)
 
 
+# cycle fit of INT1 and INT2
+
+def cycle_set(count=30, seed=2, **terms):
+    """Cycles at start levels 0, +-0.36 and +-0.6 V with steps up to 0.3 V, and their end levels."""
+    rng = np.random.default_rng(seed)
+    start = rng.choice([0.0, 0.36, -0.36, 0.6, -0.6], count) + rng.uniform(-0.05, 0.05, count)
+    ideal = rng.choice([0.3, -0.3, 0.15, -0.15, 0.075, -0.075, 0.24, -0.24], count)
+    change = rng.choice([0.0, 0.6, -0.6, 1.2, -1.2, 0.3], count)
+    values = dict(transfer_0=0.0, input_change=0.0, level_1=0.0, transfer_1=1.0, transfer_2=0.0, transfer_3=0.0,
+                  level_step=0.0, level_2=0.0)
+    values.update(terms)
+    error = (values["transfer_0"] + values["input_change"] * change + values["level_1"] * start
+             + (values["transfer_1"] - 1) * ideal + values["transfer_2"] * ideal**2 + values["transfer_3"] * ideal**3
+             + values["level_step"] * start * ideal + values["level_2"] * start**2)
+    scatter = 5e-6 * rng.standard_normal(count)
+    return start, ideal, change, start + ideal + error + scatter
+
+
+def test_cycle_fit_recovers_known_terms():
+    print("30 cycles made from t0 = -0.3 mV, k = -0.002, l1 = -1.4e-4, t1 = 0.993, t3 = -0.05 per V^2, 5 uV scatter")
+    known = dict(transfer_0=-3e-4, input_change=-2e-3, level_1=-1.4e-4, transfer_1=0.993, transfer_3=-0.05)
+    fit = model_params.fit_cycles(*cycle_set(**known))
+    for term, value in known.items():
+        print(f"  {term}: {fit.values[term]:.6g} +- {fit.errors[term]:.2g} against {value:g}")
+        assert abs(fit.values[term] - value) < 4 * fit.errors[term]
+    # a sign slip of the constant or a halved gain error would lie far outside
+    assert fit.values["transfer_0"] == pytest.approx(-3e-4, abs=1e-5)
+    assert fit.values["transfer_1"] == pytest.approx(0.993, abs=1e-4)
+    for term in ("transfer_2", "level_step", "level_2"):
+        assert fit.values[term] == 0.0 and term not in fit.errors
+    assert 2e-6 < fit.rms_v < 1e-5
+    assert fit.cycles == 30
+
+
+def test_cycle_fit_takes_out_the_gain_leak():
+    print("a leak of 0.9995 from the gain leaves level_1 at zero once taken out")
+    start, ideal, change, end = cycle_set(level_1=-5e-4, transfer_1=0.998)
+    plain = model_params.fit_cycles(start, ideal, change, end)
+    net = model_params.fit_cycles(start, ideal, change, end, leak=lambda volts: 0.9995)
+    assert plain.values["level_1"] == pytest.approx(-5e-4, abs=3e-6)
+    assert abs(net.values["level_1"]) < 3e-6
+
+
+def test_cycle_fit_in_both_orders():
+    start, ideal, change, end = cycle_set(transfer_0=1e-4, level_step=0.02, transfer_1=0.997)
+    forward = model_params.fit_cycles(start, ideal, change, end)
+    order = np.arange(start.size)[::-1]
+    backward = model_params.fit_cycles(start[order], ideal[order], change[order], end[order])
+    for term in model_params.CYCLE_TERMS:
+        assert backward.values[term] == pytest.approx(forward.values[term], rel=1e-9, abs=1e-12)
+    assert forward.values["level_step"] == pytest.approx(0.02, rel=0.1)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "few", "alike"])
+def test_cycle_fit_rejects_bad_series(change):
+    start, ideal, steps, end = cycle_set()
+    if change == "short":
+        end = end[:-1]
+    elif change == "nan":
+        end = end.copy()
+        end[3] = float("nan")
+    elif change == "few":
+        start, ideal, steps, end = (values[:3] for values in (start, ideal, steps, end))
+    else:
+        start = np.zeros_like(start)
+        ideal = np.full_like(ideal, 0.3)
+    with pytest.raises(model_params.ModelParamsError):
+        model_params.fit_cycles(start, ideal, steps, end)
+
+
+def test_cycle_series_needs_every_figure():
+    found = {("int1_step", f"cycle_{name}_{n}_v"): 0.1 for n in (1, 2) for name in ("start", "ideal", "change", "end")}
+    assert model_params.cycle_series(found, "int1_step", "cycle") == [[0.1, 0.1]] * 4
+    del found[("int1_step", "cycle_end_2_v")]
+    with pytest.raises(model_params.ModelParamsError, match="no cycle_end_2_v"):
+        model_params.cycle_series(found, "int1_step", "cycle")
+    with pytest.raises(model_params.ModelParamsError, match="no cycle2_ideal_1_v"):
+        model_params.cycle_series(found, "int_steps", "cycle2")
+
+
 # noise
 
 def test_noise_per_sample_known_answer():
@@ -143,9 +223,12 @@ def test_parameters_from_the_fixture_cases():
     assert result["int2_offset_v"] == pytest.approx(-3.626264528e-3)
     assert result["cmp1_offset_v"] == pytest.approx(2.15e-3)
     assert result["cmp2_offset_v"] == pytest.approx(-1.4e-3)
-    # the int1 case's steps are all 0.24 V, with errors -0.412, -0.538 and -0.971 %
-    assert result["int1_transfer_1"] == pytest.approx(1 - (0.412 + 0.538 + 0.971) / 300)
+    # the cycle cases are made from t0 = -0.3 mV and t1 = 0.993 (INT1) and t1 = 0.9987
+    # (INT2), with about 1 uV of scatter
+    assert result["int1_transfer_1"] == pytest.approx(0.993, abs=1e-4)
+    assert result["int1_transfer_0"] == pytest.approx(-3e-4, abs=2e-5)
     assert result["int1_transfer_3"] == 0.0
+    assert result["int2_transfer_1"] == pytest.approx(0.9987, abs=1e-4)
     assert result["int3_transfer_3"] == 0.0
     # ota1's 570 fF on 4 pF, and ota2's pair at 40.8 x 0.75 of 136 x 1 on 1 pF
     assert result["int1_parasitic_ratio"] == pytest.approx((0.57012 + 0.005) / 4, rel=1e-6)
@@ -153,7 +236,8 @@ def test_parameters_from_the_fixture_cases():
     assert result["int1_noise_v"] > result["int2_noise_v"] / 2
     assert set(result) >= {f"int{n}_{name}" for n in range(1, 5) for name in
                            ("sum_ratio", "parasitic_ratio", "gain_mid_db", "gain_neg_db", "gain_pos_db",
-                            "swing_v", "transfer_1", "transfer_3", "offset_v", "noise_v")}
+                            "swing_v", "transfer_0", "transfer_1", "transfer_2", "transfer_3", "level_1",
+                             "level_2", "level_step", "offset_v", "noise_v")}
 
 
 def test_parameters_fail_without_a_figure():

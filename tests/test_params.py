@@ -1,6 +1,7 @@
 """Parameter script and mismatch bench"""
 import json
 import os
+import re
 import sys
 
 import pytest
@@ -122,6 +123,28 @@ def test_step_sizes_must_be_complete():
     with_gap = dict(figures, transfer_5_pct=-1.2, level_5_v=0.8, ideal_5_v=0.08)
     with pytest.raises(params.ParamsError, match="no transfer_4_pct, level_4_v, ideal_4_v$"):
         params.check_figures("int1_step", fixture, with_gap)
+
+
+def test_cycles_must_be_complete():
+    fixture = params.FIXTURES["int1_step"]
+    figures = params.read_figures(read_case("params_int1_step.log"))
+    params.check_figures("int1_step", fixture, figures)
+    assert params.needed_figures(fixture, figures)[-1] == "cycle_end_10_v"
+
+    # a cycle without its input change
+    without_change = {name: value for name, value in figures.items() if name != "cycle_change_4_v"}
+    with pytest.raises(params.ParamsError, match="no cycle_change_4_v$"):
+        params.check_figures("int1_step", fixture, without_change)
+
+    # fewer cycles than the fit needs
+    few = {name: value for name, value in figures.items()
+           if not re.fullmatch(r"cycle_\w+_(?:[5-9]|10)_v", name)}
+    with pytest.raises(params.ParamsError, match="cycle_start_5_v, cycle_ideal_5_v, cycle_change_5_v"):
+        params.check_figures("int1_step", fixture, few)
+
+    # a garbled end level
+    with pytest.raises(params.ParamsError, match="cycle_end_3_v has no number"):
+        params.read_figures(read_case("params_int1_step.log").replace("cycle_end_3_v = ", "cycle_end_3_v = x"))
 
 
 # deck on the header and netlist

@@ -48,7 +48,8 @@ def block_parameters(run_dir):
     result = params.run(os.path.join(run_dir, "params"), list(params.FIXTURES))
     params_set = model_params.model_parameters(result["parameters"], netlist_text, temp)
     model_sim.write_params(os.path.join(run_dir, "model_params.txt"), params_set)
-    return params_set, result["source"]
+    fits = model_params.cycle_fits(result["parameters"], params_set)
+    return params_set, fits, result["source"]
 
 
 def model_seed():
@@ -71,7 +72,7 @@ def main():
     try:
         run_dir = params.setting("SIGNOFF_DIR")
         progress(f"corner {os.environ.get('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
-        params_set, source = block_parameters(run_dir)
+        params_set, fits, source = block_parameters(run_dir)
         seed = model_seed()
 
         # the model's own progress goes to stderr with the rest, stdout holds figures only
@@ -104,6 +105,13 @@ def main():
     for name in ("int1_gain_mid_db", "int1_gain_pos_db", "int1_gain_neg_db", "int1_transfer_1", "int1_transfer_3",
                  "int1_parasitic_ratio", "int1_noise_v", "int2_transfer_1", "cmp1_offset_v", "cmp2_offset_v"):
         printed[name] = params_set[name]
+    # the cycle fits of INT1 and INT2, each term with its standard error (0 for a dropped term)
+    for n, fit in fits.items():
+        for term in model_params.CYCLE_TERMS:
+            printed[f"int{n}_fit_{term}"] = fit.values[term]
+            printed[f"int{n}_fit_{term}_se"] = fit.errors.get(term, 0.0)
+        printed[f"int{n}_fit_rms_v"] = fit.rms_v
+        printed[f"int{n}_fit_cycles"] = fit.cycles
     for name, value in printed.items():
         print(f"{name} = {value:.6g}", flush=True)
     progress(f"done in {time.monotonic() - started:.0f} s ({source} cells)")

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -119,6 +120,101 @@ def fit_transfer(ideal_steps, transfer_pct, significance=2.0):
     return 1.0 + linear, 0.0
 
 
+# terms of the cycle fit, the error of one cycle's end level against the ideal step
+# (volts) in the start level v, the ideal step s and the change c of the input to the
+# next cycle: t0 + k c + l1 v + (t1 - 1) s + t2 s^2 + t3 s^3 + ls v s + l2 v^2
+CYCLE_TERMS = ("transfer_0", "input_change", "level_1", "transfer_1", "transfer_2", "transfer_3", "level_step",
+               "level_2")
+KEPT_TERMS = ("transfer_0", "input_change", "transfer_1")
+# the model takes every term but the input change, which a slow input never shows
+MODEL_TERMS = tuple(term for term in CYCLE_TERMS if term != "input_change")
+
+
+@dataclass
+class CycleFit:
+    values: dict
+    errors: dict
+    rms_v: float
+    cycles: int
+
+
+def cycle_basis(start, ideal, change):
+    return np.column_stack([np.ones_like(start), change, start, ideal, ideal**2, ideal**3, start * ideal, start**2])
+
+
+def fit_cycles(start, ideal, change, end, leak=None, significance=2.0):
+    """Least-squares fit of each cycle's error with a constant term, and the standard errors.
+
+    leak, a function of the start level, gives the model's own leak from the OTA
+    gain, whose part of the error is taken out first so that the model does not
+    count it twice. Terms other than KEPT_TERMS are dropped one at a time, the
+    weakest first, while their estimate is below significance standard errors.
+    """
+    start, ideal, change, end = (np.asarray(values, dtype=float) for values in (start, ideal, change, end))
+    if not (start.shape == ideal.shape == change.shape == end.shape) or start.ndim != 1:
+        raise ModelParamsError("the cycle fit needs one start, step, input change and end per cycle")
+    if not np.all(np.isfinite(np.concatenate([start, ideal, change, end]))):
+        raise ModelParamsError("the cycle fit holds a value that is not finite")
+    error = end - start - ideal
+    if leak is not None:
+        error -= (np.array([leak(level) for level in start]) - 1.0) * start
+    basis = cycle_basis(start, ideal, change)
+    kept = list(range(len(CYCLE_TERMS)))
+    while True:
+        if start.size <= len(kept):
+            raise ModelParamsError(f"the cycle fit has {start.size} cycles for {len(kept)} terms")
+        columns = basis[:, kept]
+        if np.linalg.matrix_rank(columns) < len(kept):
+            raise ModelParamsError("the cycles do not tell the terms of the fit apart")
+        coefficients, *_ = np.linalg.lstsq(columns, error, rcond=None)
+        residual = error - columns @ coefficients
+        variance = float(residual @ residual) / (start.size - len(kept))
+        errors = np.sqrt(np.diag(np.linalg.inv(columns.T @ columns)) * variance)
+        optional = [(abs(value) / spread if spread > 0 else math.inf, index)
+                    for value, spread, index in zip(coefficients, errors, kept)
+                    if CYCLE_TERMS[index] not in KEPT_TERMS]
+        if not optional or min(optional)[0] >= significance:
+            break
+        kept.remove(min(optional)[1])
+    values = {term: 0.0 for term in CYCLE_TERMS}
+    spreads = {}
+    for value, spread, index in zip(coefficients, errors, kept):
+        values[CYCLE_TERMS[index]] = float(value)
+        spreads[CYCLE_TERMS[index]] = float(spread)
+    values["transfer_1"] += 1.0
+    return CycleFit(values, spreads, math.sqrt(float(residual @ residual) / start.size), int(start.size))
+
+
+def cycle_series(found, bench, prefix):
+    """Start levels, ideal steps, input changes and end levels printed for cycles n = 1, 2, ..."""
+    names = ("start", "ideal", "change", "end")
+    series = {name: [] for name in names}
+    n = 1
+    while (bench, f"{prefix}_ideal_{n}_v") in found:
+        for name in names:
+            key = (bench, f"{prefix}_{name}_{n}_v")
+            if key not in found:
+                raise ModelParamsError(f"{bench} printed {prefix}_ideal_{n}_v but no {key[1]}")
+            series[name].append(found[key])
+        n += 1
+    if n == 1:
+        raise ModelParamsError(f"{bench} printed no {prefix}_ideal_1_v")
+    return [series[name] for name in names]
+
+
+def gain_leak(params, n):
+    """The model's leak of integrator n as a function of its level, as delaying_integrator forms it."""
+    def leak(volts):
+        swing = params[f"int{n}_swing_v"]
+        mid = params[f"int{n}_gain_mid_db"]
+        edge = params[f"int{n}_gain_neg_db"] if volts < 0 else params[f"int{n}_gain_pos_db"]
+        gain_db = mid + (edge - mid) * min(abs(volts) / swing, 1.0)
+        gain = 10 ** (gain_db / 20)
+        rho = params[f"int{n}_parasitic_ratio"]
+        return (1 + (1 + rho) / gain) / (1 + (1 + params[f"int{n}_sum_ratio"] + rho) / gain)
+    return leak
+
+
 def step_series(found, bench, ideal_pattern, transfer_pattern):
     """Ideal steps and transfer errors printed for n = 1, 2, ... by one bench."""
     ideal, transfer = [], []
@@ -165,11 +261,23 @@ def finite_gain_factor(gain_db, sum_ratio, parasitic_ratio):
     return 1.0 / (1.0 + (1.0 + sum_ratio + parasitic_ratio) / 10 ** (gain_db / 20))
 
 
+CYCLES = {1: ("int1_step", "cycle"), 2: ("int_steps", "cycle2")}
+
+
+def cycle_fits(records, params):
+    """The cycle fits of INT1 and INT2 from the fixture records, on the model's own gain leak."""
+    found = {(record["bench"], record["figure"]): record["value"] for record in records}
+    return {n: fit_cycles(*cycle_series(found, bench, prefix), leak=gain_leak(params, n))
+            for n, (bench, prefix) in CYCLES.items() if n == 2 or (bench, f"{prefix}_ideal_1_v") in found}
+
+
 def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT, "spice"), int1_steps=True,
                      comparators=True):
     """The model's parameter set from one run of the fixtures at one corner and seed.
 
-    Without int1_steps, INT1's transfer is the finite-gain factor of its own OTA's
+    INT1 and INT2 take every transfer term from the fit of their ordinary cycles,
+    INT3 and INT4 a linear and a cubic term from their stretched steps. Without
+    int1_steps, INT1's transfer is the finite-gain factor of its own OTA's
     mid-scale gain, and without comparators the comparators have no offset.
     """
     found = {(record["bench"], record["figure"]): record["value"] for record in records}
@@ -205,19 +313,24 @@ def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT,
         params[f"int{n}_swing_v"] = SWING[n]
         params[f"int{n}_offset_v"] = figure(bench, offset) * 1e-3
 
-    # transfer ratios from the step benches
+    # transfer terms: ordinary cycles for INT1 and INT2, stretched steps for INT3 and INT4
+    for n in (1, 2, 3, 4):
+        params.update({f"int{n}_{term}": 0.0 for term in MODEL_TERMS})
+    if int1_steps:
+        fits = cycle_fits(records, params)
+        if 1 not in fits:
+            raise ModelParamsError("the parameters hold no int1_step.cycle_ideal_1_v")
+    else:
+        fits = {2: cycle_fits([record for record in records if record["bench"] != "int1_step"], params)[2]}
+        params["int1_transfer_1"] = finite_gain_factor(params["int1_gain_mid_db"], SUM_RATIOS[1],
+                                                       params["int1_parasitic_ratio"])
+    for n, fit in fits.items():
+        params.update({f"int{n}_{term}": fit.values[term] for term in MODEL_TERMS})
     steps = {
-        1: ("int1_step", "ideal_{n}_v", "transfer_{n}_pct"),
-        2: ("int_steps", "ideal2_{n}_v", "transfer2_{n}_pct"),
         3: ("int_steps", "ideal3_{n}_v", "transfer3_{n}_pct"),
         4: ("int_steps", "ideal4_{n}_v", "transfer4_{n}_pct"),
     }
     for n, (bench, ideal_name, transfer_name) in steps.items():
-        if n == 1 and not int1_steps:
-            params["int1_transfer_1"] = finite_gain_factor(params["int1_gain_mid_db"], SUM_RATIOS[1],
-                                                           params["int1_parasitic_ratio"])
-            params["int1_transfer_3"] = 0.0
-            continue
         ideal, transfer = step_series(found, bench, ideal_name, transfer_name)
         params[f"int{n}_transfer_1"], params[f"int{n}_transfer_3"] = fit_transfer(ideal, transfer)
 

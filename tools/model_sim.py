@@ -64,8 +64,13 @@ STAGE_FIELDS = (
     "gain_neg_db",
     "gain_pos_db",
     "swing_v",
+    "transfer_0",
     "transfer_1",
+    "transfer_2",
     "transfer_3",
+    "level_1",
+    "level_2",
+    "level_step",
     "offset_v",
     "noise_v",
 )
@@ -74,7 +79,7 @@ COMPARATOR_NAMES = ("cmp1_offset_v", "cmp2_offset_v")
 
 def ideal_stage(sum_ratio):
     """Fields of one ideal integrator, in STAGE_FIELDS order."""
-    return dict(zip(STAGE_FIELDS, (sum_ratio, 0.0, 200.0, 200.0, 200.0, 0.72, 1.0, 0.0, 0.0, 0.0)))
+    return dict(zip(STAGE_FIELDS, (sum_ratio, 0.0, 200.0, 200.0, 200.0, 0.72, 0.0, 1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)))
 
 
 IDEAL = {f"int{stage}_{name}": value

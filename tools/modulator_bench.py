@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Modulator bench on transistors, with the model beside it"""
 import contextlib
+import math
 import os
 import re
 import subprocess
@@ -24,8 +25,15 @@ FIRST_EDGE_NS = 50.0
 MODEL_SEED = 1
 
 # The cycle-200 word and the replay, which takes the transistors' own bits, barely move
-# with INT1's step transfer or the comparator offsets, so those two benches are left out.
-FIXTURES = [name for name in params.FIXTURES if name not in ("int1_step", "comparator")]
+# with the comparator offsets, so that bench is left out.
+FIXTURES = [name for name in params.FIXTURES if name != "comparator"]
+
+# floors of the leak and gain agreement, below which a difference does not matter:
+# a leak off by 2e-4 moves the best code by about one step of 0.001, and a gain
+# off by 0.1 % moves the cancelled error by less than 0.1 dB
+LEAK_FLOOR = 2e-4
+GAIN_FLOOR = 1e-3
+SPREADS = 3.0
 
 
 class BenchError(Exception):
@@ -115,27 +123,59 @@ def deck_power_mw(log_path):
 
 
 def replay_errors_pct(states, replayed, vref=post.VREF):
-    """Largest difference of each integrator between the run and its replay, in % of vref."""
-    errors = {}
+    """Largest and rms difference of each integrator between the run and its replay, in % of vref."""
+    largest, rms = {}, {}
     for index, name in enumerate(["i1", "i2", "i3", "i4"]):
         measured = np.asarray(states[name][1:])
         model = np.asarray(replayed[:, index])
-        if measured.shape != model.shape:
+        if measured.shape != model.shape or measured.size == 0:
             raise BenchError(f"replay of {name} has {model.size} cycles where the run has {measured.size}")
-        errors[name] = float(np.max(np.abs(model - measured)) / vref * 100.0)
-    return errors
+        difference = model - measured
+        largest[name] = float(np.max(np.abs(difference)) / vref * 100.0)
+        rms[name] = float(np.sqrt(np.mean(difference**2)) / vref * 100.0)
+    return largest, rms
 
 
-def fit_leak_gain(states, bits, input_volts, name, vref=post.VREF):
-    """Least-squares leak a and gain b of v[n+1] = a v[n] + b step[n] over the run's cycles."""
+def replay_ratios(model_rms, ideal_rms):
+    """The model's rms replay residual over that of the ideal equations, for each integrator."""
+    ratios = {}
+    for name, value in model_rms.items():
+        if not ideal_rms.get(name, 0.0) > 0.0:
+            raise BenchError(f"the ideal equations replay {name} with no residual, so no ratio")
+        ratios[name] = value / ideal_rms[name]
+    return ratios
+
+
+def integrator_steps(states, bits, input_volts, name, vref=post.VREF):
+    """Each cycle's start level and ideal step of one integrator, with the level after it."""
     gain, gain_y1, gain_y2 = post.GAINS[name]
     feeds = {"i1": None, "i2": "i1", "i3": "i2", "i4": "i3"}
-    state = np.asarray(states[name])
+    state = np.asarray(states[name], dtype=float)
     source = np.full_like(state, input_volts) if feeds[name] is None else np.asarray(states[feeds[name]])
     step = gain * source[:-1] - (gain_y1 * np.asarray(bits["y1"][:-1]) + gain_y2 * np.asarray(bits["y2"][:-1])) * vref
-    basis = np.column_stack([state[:-1], step])
-    (leak, factor), *_ = np.linalg.lstsq(basis, state[1:], rcond=None)
-    return float(leak), float(factor)
+    return state[:-1], step, state[1:]
+
+
+def fit_leak_gain(start, step, end):
+    """Leak a, gain b and constant c of end = a start + b step + c, with their standard errors."""
+    start, step, end = (np.asarray(values, dtype=float) for values in (start, step, end))
+    if not (start.shape == step.shape == end.shape) or start.size < 4:
+        raise BenchError("the leak fit needs at least four cycles, each with a start, a step and an end")
+    basis = np.column_stack([start, step, np.ones_like(start)])
+    if np.linalg.matrix_rank(basis) < 3:
+        raise BenchError("the cycles do not tell leak, gain and constant apart")
+    coefficients, *_ = np.linalg.lstsq(basis, end, rcond=None)
+    residual = end - basis @ coefficients
+    variance = float(residual @ residual) / (start.size - 3)
+    errors = np.sqrt(np.diag(np.linalg.inv(basis.T @ basis)) * variance)
+    return {"leak": float(coefficients[0]), "gain": float(coefficients[1]), "constant": float(coefficients[2]),
+            "leak_se": float(errors[0]), "gain_se": float(errors[1]), "constant_se": float(errors[2])}
+
+
+def agreement(fit, bench, floor, spreads=SPREADS):
+    """|fit - bench| over the larger of spreads standard errors of the two fits and a floor: at most 1 agrees."""
+    allowed = max(spreads * math.hypot(fit[1], bench[1]), floor)
+    return abs(fit[0] - bench[0]) / allowed
 
 
 def model_leak(params_set, n):
@@ -168,20 +208,42 @@ def model_figures(run_dir, params_set, deck_text, input_fs, states, bits, transi
     figures["transistor_dfast_fs"] = transistor_dfast
     figures["model_err_pct_fs"] = abs(model_dfast - transistor_dfast) * 100.0
 
-    # cycles 100 to 200 through the model's integrator equations, each from the run's own states
-    replayed = replay_cycles(params_set, os.path.join(run_dir, "replay"), states, bits, input_fs * post.VREF)
-    errors = replay_errors_pct(states, replayed)
-    for name, value in errors.items():
-        figures[f"replay_err_{name}_pct"] = value
-    figures["replay_err_max_pct"] = max(errors.values())
+    # cycles 100 to 200 through the model's and the ideal equations, each from the run's own states
+    input_volts = input_fs * post.VREF
+    replayed = replay_cycles(params_set, os.path.join(run_dir, "replay"), states, bits, input_volts)
+    ideal = replay_cycles(model_sim.IDEAL, os.path.join(run_dir, "replay_ideal"), states, bits, input_volts)
+    largest, model_rms = replay_errors_pct(states, replayed)
+    _, ideal_rms = replay_errors_pct(states, ideal)
+    ratios = replay_ratios(model_rms, ideal_rms)
+    for name in largest:
+        figures[f"replay_err_{name}_pct"] = largest[name]
+        figures[f"replay_rms_{name}_pct"] = model_rms[name]
+        figures[f"replay_ideal_rms_{name}_pct"] = ideal_rms[name]
+        figures[f"replay_ratio_{name}"] = ratios[name]
+    figures["replay_err_max_pct"] = max(largest.values())
+    figures["replay_ratio_max"] = max(ratios.values())
 
-    # leak and gain of INT1 and INT2 from the run, beside the block benches'
+    # leak and gain of INT1 and INT2 from the run, beside the same fit of the model's replay
+    levels = {name: replayed[:, index] for index, name in enumerate(["i1", "i2", "i3", "i4"])}
+    worst = 0.0
     for n, name in ((1, "i1"), (2, "i2")):
-        leak, factor = fit_leak_gain(states, bits, input_fs * post.VREF, name)
-        figures[f"int{n}_leak_fit"] = leak
-        figures[f"int{n}_gain_fit"] = factor
-        figures[f"int{n}_leak_bench"] = model_leak(params_set, n)
-        figures[f"int{n}_gain_bench"] = params_set[f"int{n}_transfer_1"]
+        start, step, end = integrator_steps(states, bits, input_volts, name)
+        fit = fit_leak_gain(start, step, end)
+        bench = fit_leak_gain(start, step, levels[name])
+        figures[f"int{n}_start_min_v"] = float(np.min(start))
+        figures[f"int{n}_start_max_v"] = float(np.max(start))
+        for term in ("leak", "gain", "constant"):
+            figures[f"int{n}_{term}_fit"] = fit[term]
+            figures[f"int{n}_{term}_fit_se"] = fit[f"{term}_se"]
+            figures[f"int{n}_{term}_bench"] = bench[term]
+            figures[f"int{n}_{term}_bench_se"] = bench[f"{term}_se"]
+        figures[f"int{n}_leak_model"] = model_leak(params_set, n) + params_set[f"int{n}_level_1"]
+        figures[f"int{n}_gain_model"] = params_set[f"int{n}_transfer_1"]
+        for term, floor in (("leak", LEAK_FLOOR), ("gain", GAIN_FLOOR)):
+            value = agreement((fit[term], fit[f"{term}_se"]), (bench[term], bench[f"{term}_se"]), floor)
+            figures[f"int{n}_{term}_agreement"] = value
+            worst = max(worst, value)
+    figures["leak_gain_agreement_max"] = worst
     return figures
 
 
@@ -212,8 +274,7 @@ def main():
         except params.ParamsError:
             process.kill()
             raise
-        params_set = model_params.model_parameters(result["parameters"], netlist_text, temp, int1_steps=False,
-                                                   comparators=False)
+        params_set = model_params.model_parameters(result["parameters"], netlist_text, temp, comparators=False)
         finish_transistors(process, log_path, started)
 
         figures = {"power_mw": deck_power_mw(log_path)}

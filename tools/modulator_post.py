@@ -181,12 +181,16 @@ def capture_margin_ns(transition_times, edges):
 
 
 def cycle_states(time, analog, falling, period, vdd):
-    """Ends of cycles CHECK_FIRST to CHECK_LAST, the integrator states there and the bits held after each.
+    """Ends of cycles CHECK_FIRST to CHECK_LAST, the integrator states after each and the bits held after each.
 
-    States are sampled just before phase 2 ends, bits in the following phase 1.
+    States are sampled 1 ns before phase 1 ends, where the next integrator and
+    the comparators take them, bits in the same phase 1. The end of phase 2 is
+    no state: the bottom plates then swing from the reference to the input and
+    couple part of that swing into Ci, which phase 1 holds.
     """
     ends = falling[CHECK_FIRST - 1:CHECK_LAST]
-    states = {name: sample(time, analog[name], ends - 1e-9) for name in GAINS}
+    instants = ends + period / 2 - 1e-9
+    states = {name: sample(time, analog[name], instants) for name in GAINS}
     bits = {}
     for name in ("y1", "y2"):
         level = sample(time, analog[name], ends + 0.45 * period)

@@ -14,6 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
 LEAST_STEPS = 3
+LEAST_CYCLES = 8
 DEFAULT_MINUTES = 20
 
 # ngspice output that voids a run; a failed measure shows as "failed!" or "Error: measure"
@@ -30,9 +31,11 @@ class Fixture:
     deck: str
     figures: tuple = ()
     steps: tuple = ()
+    cycles: tuple = ()
 
 
-# steps holds names printed for each step size n = 1, 2, 3 ...
+# steps holds names printed for each step size n = 1, 2, 3 ..., cycles those of
+# each ordinary clock cycle n = 1, 2, 3 ... of the transfer fit
 FIXTURES = {
     "ota1_dc": Fixture(
         "benches/ota1_dc.sp",
@@ -42,12 +45,14 @@ FIXTURES = {
         "benches/int1_step.sp",
         ("settle_err_pct",),
         ("transfer_{n}_pct", "level_{n}_v", "ideal_{n}_v"),
+        ("cycle_start_{n}_v", "cycle_ideal_{n}_v", "cycle_change_{n}_v", "cycle_end_{n}_v"),
     ),
     "int_steps": Fixture(
         "benches/int_steps.sp",
         ("transfer_err_max_pct", "transfer2_err_pct", "transfer3_err_pct", "transfer4_err_pct",
          "settle_err_max_pct"),
         ("transfer2_{n}_pct", "level2_{n}_v", "ideal2_{n}_v"),
+        ("cycle2_start_{n}_v", "cycle2_ideal_{n}_v", "cycle2_change_{n}_v", "cycle2_end_{n}_v"),
     ),
     "ota23_dc": Fixture(
         "benches/ota23_dc.sp",
@@ -96,12 +101,18 @@ def simulator_failures(text):
     return [line.strip() for line in text.splitlines() if FAILURES.search(line)]
 
 
-def needed_figures(fixture, figures):
-    """The names that the fixture must print, including those of each step size."""
-    shapes = [re.compile(re.escape(pattern).replace(re.escape("{n}"), r"(\d+)")) for pattern in fixture.steps]
+def numbered_names(patterns, figures, least):
+    """Every name of the patterns for n = 1 up to the largest n printed, and at least up to least."""
+    shapes = [re.compile(re.escape(pattern).replace(re.escape("{n}"), r"(\d+)")) for pattern in patterns]
     sizes = [int(match[1]) for name in figures for shape in shapes if (match := shape.fullmatch(name))]
-    last = max(sizes + [LEAST_STEPS]) if fixture.steps else 0
-    return list(fixture.figures) + [pattern.format(n=n) for n in range(1, last + 1) for pattern in fixture.steps]
+    last = max(sizes + [least]) if patterns else 0
+    return [pattern.format(n=n) for n in range(1, last + 1) for pattern in patterns]
+
+
+def needed_figures(fixture, figures):
+    """The names that the fixture must print, including those of each step size and cycle."""
+    return (list(fixture.figures) + numbered_names(fixture.steps, figures, LEAST_STEPS)
+            + numbered_names(fixture.cycles, figures, LEAST_CYCLES))
 
 
 def check_figures(name, fixture, figures):
