@@ -341,5 +341,124 @@ meas tran cycle2_end_13_v find i2 at=2799.5n
 let cycle2_ideal_13_v = -0.51
 let cycle2_change_13_v = 0.0
 print cycle2_ideal_13_v cycle2_change_13_v
+
+* INT3 and INT4 on the same cycles, their inputs being the levels of INT2 and INT3
+meas tran cycle3_start_1_v find i3 at=249.5n
+meas tran cycle3_end_1_v find i3 at=349.5n
+meas tran cycle4_start_1_v find i4 at=249.5n
+meas tran cycle4_end_1_v find i4 at=349.5n
+let cycle3_ideal_1_v = cycle2_start_1_v + -0.075
+let cycle3_change_1_v = cycle2_end_1_v - cycle2_start_1_v
+let cycle4_ideal_1_v = 0.5*cycle3_start_1_v + 0.15
+let cycle4_change_1_v = cycle3_end_1_v - cycle3_start_1_v
+print cycle3_ideal_1_v cycle3_change_1_v cycle4_ideal_1_v cycle4_change_1_v
+meas tran cycle3_start_2_v find i3 at=349.5n
+meas tran cycle3_end_2_v find i3 at=449.5n
+meas tran cycle4_start_2_v find i4 at=349.5n
+meas tran cycle4_end_2_v find i4 at=449.5n
+let cycle3_ideal_2_v = cycle2_start_2_v + 0.075
+let cycle3_change_2_v = cycle2_end_2_v - cycle2_start_2_v
+let cycle4_ideal_2_v = 0.5*cycle3_start_2_v + -0.15
+let cycle4_change_2_v = cycle3_end_2_v - cycle3_start_2_v
+print cycle3_ideal_2_v cycle3_change_2_v cycle4_ideal_2_v cycle4_change_2_v
+meas tran cycle3_start_3_v find i3 at=449.5n
+meas tran cycle3_end_3_v find i3 at=549.5n
+meas tran cycle4_start_3_v find i4 at=449.5n
+meas tran cycle4_end_3_v find i4 at=549.5n
+let cycle3_ideal_3_v = cycle2_start_3_v + 0.075
+let cycle3_change_3_v = cycle2_end_3_v - cycle2_start_3_v
+let cycle4_ideal_3_v = 0.5*cycle3_start_3_v + -0.15
+let cycle4_change_3_v = cycle3_end_3_v - cycle3_start_3_v
+print cycle3_ideal_3_v cycle3_change_3_v cycle4_ideal_3_v cycle4_change_3_v
+meas tran cycle3_start_4_v find i3 at=549.5n
+meas tran cycle3_end_4_v find i3 at=649.5n
+meas tran cycle4_start_4_v find i4 at=549.5n
+meas tran cycle4_end_4_v find i4 at=649.5n
+let cycle3_ideal_4_v = cycle2_start_4_v + 0.075
+let cycle3_change_4_v = cycle2_end_4_v - cycle2_start_4_v
+let cycle4_ideal_4_v = 0.5*cycle3_start_4_v + -0.15
+let cycle4_change_4_v = cycle3_end_4_v - cycle3_start_4_v
+print cycle3_ideal_4_v cycle3_change_4_v cycle4_ideal_4_v cycle4_change_4_v
+meas tran cycle3_start_5_v find i3 at=1399.5n
+meas tran cycle3_end_5_v find i3 at=1499.5n
+meas tran cycle4_start_5_v find i4 at=1399.5n
+meas tran cycle4_end_5_v find i4 at=1499.5n
+let cycle3_ideal_5_v = cycle2_start_5_v + -0.375
+let cycle3_change_5_v = cycle2_end_5_v - cycle2_start_5_v
+let cycle4_ideal_5_v = 0.5*cycle3_start_5_v + -0.15
+let cycle4_change_5_v = cycle3_end_5_v - cycle3_start_5_v
+print cycle3_ideal_5_v cycle3_change_5_v cycle4_ideal_5_v cycle4_change_5_v
+meas tran cycle3_start_6_v find i3 at=1499.5n
+meas tran cycle3_end_6_v find i3 at=1599.5n
+meas tran cycle4_start_6_v find i4 at=1499.5n
+meas tran cycle4_end_6_v find i4 at=1599.5n
+let cycle3_ideal_6_v = cycle2_start_6_v + 0.075
+let cycle3_change_6_v = cycle2_end_6_v - cycle2_start_6_v
+let cycle4_ideal_6_v = 0.5*cycle3_start_6_v + -0.15
+let cycle4_change_6_v = cycle3_end_6_v - cycle3_start_6_v
+print cycle3_ideal_6_v cycle3_change_6_v cycle4_ideal_6_v cycle4_change_6_v
+meas tran cycle3_start_7_v find i3 at=1849.5n
+meas tran cycle3_end_7_v find i3 at=1949.5n
+meas tran cycle4_start_7_v find i4 at=1849.5n
+meas tran cycle4_end_7_v find i4 at=1949.5n
+let cycle3_ideal_7_v = cycle2_start_7_v + -0.375
+let cycle3_change_7_v = cycle2_end_7_v - cycle2_start_7_v
+let cycle4_ideal_7_v = 0.5*cycle3_start_7_v + -0.15
+let cycle4_change_7_v = cycle3_end_7_v - cycle3_start_7_v
+print cycle3_ideal_7_v cycle3_change_7_v cycle4_ideal_7_v cycle4_change_7_v
+meas tran cycle3_start_8_v find i3 at=1949.5n
+meas tran cycle3_end_8_v find i3 at=2049.5n
+meas tran cycle4_start_8_v find i4 at=1949.5n
+meas tran cycle4_end_8_v find i4 at=2049.5n
+let cycle3_ideal_8_v = cycle2_start_8_v + -0.375
+let cycle3_change_8_v = cycle2_end_8_v - cycle2_start_8_v
+let cycle4_ideal_8_v = 0.5*cycle3_start_8_v + -0.15
+let cycle4_change_8_v = cycle3_end_8_v - cycle3_start_8_v
+print cycle3_ideal_8_v cycle3_change_8_v cycle4_ideal_8_v cycle4_change_8_v
+meas tran cycle3_start_9_v find i3 at=2299.5n
+meas tran cycle3_end_9_v find i3 at=2399.5n
+meas tran cycle4_start_9_v find i4 at=2299.5n
+meas tran cycle4_end_9_v find i4 at=2399.5n
+let cycle3_ideal_9_v = cycle2_start_9_v + 0.375
+let cycle3_change_9_v = cycle2_end_9_v - cycle2_start_9_v
+let cycle4_ideal_9_v = 0.5*cycle3_start_9_v + 0.15
+let cycle4_change_9_v = cycle3_end_9_v - cycle3_start_9_v
+print cycle3_ideal_9_v cycle3_change_9_v cycle4_ideal_9_v cycle4_change_9_v
+meas tran cycle3_start_10_v find i3 at=2399.5n
+meas tran cycle3_end_10_v find i3 at=2499.5n
+meas tran cycle4_start_10_v find i4 at=2399.5n
+meas tran cycle4_end_10_v find i4 at=2499.5n
+let cycle3_ideal_10_v = cycle2_start_10_v + 0.375
+let cycle3_change_10_v = cycle2_end_10_v - cycle2_start_10_v
+let cycle4_ideal_10_v = 0.5*cycle3_start_10_v + 0.15
+let cycle4_change_10_v = cycle3_end_10_v - cycle3_start_10_v
+print cycle3_ideal_10_v cycle3_change_10_v cycle4_ideal_10_v cycle4_change_10_v
+meas tran cycle3_start_11_v find i3 at=2499.5n
+meas tran cycle3_end_11_v find i3 at=2599.5n
+meas tran cycle4_start_11_v find i4 at=2499.5n
+meas tran cycle4_end_11_v find i4 at=2599.5n
+let cycle3_ideal_11_v = cycle2_start_11_v + 0.375
+let cycle3_change_11_v = cycle2_end_11_v - cycle2_start_11_v
+let cycle4_ideal_11_v = 0.5*cycle3_start_11_v + 0.15
+let cycle4_change_11_v = cycle3_end_11_v - cycle3_start_11_v
+print cycle3_ideal_11_v cycle3_change_11_v cycle4_ideal_11_v cycle4_change_11_v
+meas tran cycle3_start_12_v find i3 at=2599.5n
+meas tran cycle3_end_12_v find i3 at=2699.5n
+meas tran cycle4_start_12_v find i4 at=2599.5n
+meas tran cycle4_end_12_v find i4 at=2699.5n
+let cycle3_ideal_12_v = cycle2_start_12_v + 0.075
+let cycle3_change_12_v = cycle2_end_12_v - cycle2_start_12_v
+let cycle4_ideal_12_v = 0.5*cycle3_start_12_v + -0.15
+let cycle4_change_12_v = cycle3_end_12_v - cycle3_start_12_v
+print cycle3_ideal_12_v cycle3_change_12_v cycle4_ideal_12_v cycle4_change_12_v
+meas tran cycle3_start_13_v find i3 at=2699.5n
+meas tran cycle3_end_13_v find i3 at=2799.5n
+meas tran cycle4_start_13_v find i4 at=2699.5n
+meas tran cycle4_end_13_v find i4 at=2799.5n
+let cycle3_ideal_13_v = cycle2_start_13_v + -0.375
+let cycle3_change_13_v = cycle2_end_13_v - cycle2_start_13_v
+let cycle4_ideal_13_v = 0.5*cycle3_start_13_v + -0.15
+let cycle4_change_13_v = cycle3_end_13_v - cycle3_start_13_v
+print cycle3_ideal_13_v cycle3_change_13_v cycle4_ideal_13_v cycle4_change_13_v
 .endc
 .end

@@ -64,53 +64,7 @@ def test_device_size_reads_continued_lines():
         model_params.device_size(NETLIST, "ota9", "xmin1")
 
 
-# transfer fit
-
-def test_transfer_fit_recovers_a_known_odd_curve():
-    print("fitting steps made from transfer_1 = 0.997 and transfer_3 = -0.02 per V^2")
-    ideal = np.array([0.3, -0.3, 0.15, -0.15, 0.075, 0.6, -0.6])
-    actual = ideal * (0.997 - 0.02 * ideal**2)
-    transfer_pct = (actual / ideal - 1) * 100
-    linear, cubic = model_params.fit_transfer(ideal, transfer_pct)
-    assert linear == pytest.approx(0.997, abs=1e-9)
-    assert cubic == pytest.approx(-0.02, abs=1e-9)
-
-
-def test_transfer_fit_drops_a_cubic_lost_in_scatter():
-    print("a 0.5 mV scatter on nine steps hides a cubic of 0.01 per V^2")
-    ideal = np.array([0.3, 0.3, -0.3, -0.15, -0.075, -0.3, 0.3, 0.15, 0.075])
-    scatter = 0.5e-3 * np.array([1, -1, 0.5, -0.5, 1, -1, 0.3, -0.3, 0.2])
-    actual = ideal * (0.998 + 0.01 * ideal**2) + scatter
-    linear, cubic = model_params.fit_transfer(ideal, (actual / ideal - 1) * 100)
-    assert cubic == 0.0
-    assert abs(linear - 0.998) < 0.003
-
-    print("the same cubic at 0.5 per V^2 stands out of the scatter")
-    actual = ideal * (0.998 + 0.5 * ideal**2) + scatter
-    linear, cubic = model_params.fit_transfer(ideal, (actual / ideal - 1) * 100)
-    assert cubic == pytest.approx(0.5, rel=0.2)
-
-
-def test_transfer_fit_weighs_absolute_errors():
-    print("a fixed 1 mV charge on a 10 mV step must not set the slope")
-    ideal = np.array([0.01, 0.3, 0.6])
-    actual = ideal * 0.998 + np.array([0.001, 0.0, 0.0])
-    linear, _ = model_params.fit_transfer(ideal, (actual / ideal - 1) * 100)
-    assert abs(linear - 0.998) < 0.003
-
-
-def test_transfer_fit_with_two_steps_is_linear():
-    linear, cubic = model_params.fit_transfer([0.6, -0.3], [-0.5, -0.5])
-    assert (linear, cubic) == (pytest.approx(0.995), 0.0)
-
-
-@pytest.mark.parametrize("ideal, transfer", [([], []), ([0.0, 0.3, 0.6], [1, 1, 1]), ([0.3, 0.6], [1])])
-def test_transfer_fit_rejects_bad_series(ideal, transfer):
-    with pytest.raises(model_params.ModelParamsError):
-        model_params.fit_transfer(ideal, transfer)
-
-
-# cycle fit of INT1 and INT2
+# cycle fit of the integrators
 
 def cycle_set(count=30, seed=2, **terms):
     """Cycles at start levels 0, +-0.36 and +-0.6 V with steps up to 0.3 V, and their end levels."""
@@ -151,6 +105,10 @@ def test_cycle_fit_takes_out_the_gain_leak():
     net = model_params.fit_cycles(start, ideal, change, end, leak=lambda volts: 0.9995)
     assert plain.values["level_1"] == pytest.approx(-5e-4, abs=3e-6)
     assert abs(net.values["level_1"]) < 3e-6
+
+    print("an offset term of 0.1 mV a cycle comes out of the constant")
+    shifted = model_params.fit_cycles(start, ideal, change, end + 1e-4, offset=1e-4)
+    assert shifted.values["transfer_0"] == pytest.approx(plain.values["transfer_0"], abs=1e-9)
 
 
 def test_cycle_fit_in_both_orders():
@@ -223,13 +181,16 @@ def test_parameters_from_the_fixture_cases():
     assert result["int2_offset_v"] == pytest.approx(-3.626264528e-3)
     assert result["cmp1_offset_v"] == pytest.approx(2.15e-3)
     assert result["cmp2_offset_v"] == pytest.approx(-1.4e-3)
-    # the cycle cases are made from t0 = -0.3 mV and t1 = 0.993 (INT1) and t1 = 0.9987
-    # (INT2), with about 1 uV of scatter
+    # the cycle cases are made from t0 = -0.3 mV and t1 = 0.993 (INT1), t1 = 0.9987
+    # (INT2), 0.996 (INT3) and 0.997 (INT4), with about 1 uV of scatter
     assert result["int1_transfer_1"] == pytest.approx(0.993, abs=1e-4)
-    assert result["int1_transfer_0"] == pytest.approx(-3e-4, abs=2e-5)
+    # the OTA's own offset term is taken out of the constant, as the model adds it
+    assert result["int1_transfer_0"] == pytest.approx(-3e-4 - 0.25 * result["int1_offset_v"], abs=2e-5)
+    assert abs(result["int1_offset_v"]) > 1e-4
     assert result["int1_transfer_3"] == 0.0
     assert result["int2_transfer_1"] == pytest.approx(0.9987, abs=1e-4)
-    assert result["int3_transfer_3"] == 0.0
+    assert result["int3_transfer_1"] == pytest.approx(0.996, abs=2e-4)
+    assert result["int4_transfer_1"] == pytest.approx(0.997, abs=2e-4)
     # ota1's 570 fF on 4 pF, and ota2's pair at 40.8 x 0.75 of 136 x 1 on 1 pF
     assert result["int1_parasitic_ratio"] == pytest.approx((0.57012 + 0.005) / 4, rel=1e-6)
     assert result["int2_parasitic_ratio"] == pytest.approx(0.57012 * 40.8 * 0.75 / 136 / 1.0, rel=1e-6)

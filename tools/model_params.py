@@ -93,33 +93,6 @@ def device_size(text, cell, instance):
     raise ModelParamsError(f"no instance {instance} in {cell}")
 
 
-def fit_transfer(ideal_steps, transfer_pct, significance=2.0):
-    """Odd fit of step transfer: actual = ideal (transfer_1 + transfer_3 ideal^2).
-
-    The fit minimises the absolute step errors, so that small steps, whose
-    relative error is mostly a fixed charge, do not dominate. The cubic term is
-    kept only where it exceeds its standard error by the significance factor;
-    otherwise the scatter of the steps, not their shape, sets it, and
-    transfer_1 is fitted alone. With fewer than three step sizes only transfer_1 is
-    fitted.
-    """
-    ideal = np.asarray(ideal_steps, dtype=float)
-    transfer = np.asarray(transfer_pct, dtype=float)
-    if ideal.size == 0 or np.any(ideal == 0) or ideal.shape != transfer.shape:
-        raise ModelParamsError("the transfer fit needs nonzero steps, one error each")
-    error = ideal * transfer / 100.0
-    if np.unique(np.round(np.abs(ideal), 9)).size >= 3:
-        basis = np.column_stack([ideal, ideal**3])
-        (linear, cubic), *_ = np.linalg.lstsq(basis, error, rcond=None)
-        residual = error - basis @ np.array([linear, cubic])
-        variance = float(residual @ residual) / (ideal.size - 2)
-        spread = math.sqrt(variance * np.linalg.inv(basis.T @ basis)[1, 1])
-        if abs(cubic) > significance * spread:
-            return 1.0 + float(linear), float(cubic)
-    linear = float(np.dot(ideal, error) / np.dot(ideal, ideal))
-    return 1.0 + linear, 0.0
-
-
 # terms of the cycle fit, the error of one cycle's end level against the ideal step
 # (volts) in the start level v, the ideal step s and the change c of the input to the
 # next cycle: t0 + k c + l1 v + (t1 - 1) s + t2 s^2 + t3 s^3 + ls v s + l2 v^2
@@ -142,13 +115,14 @@ def cycle_basis(start, ideal, change):
     return np.column_stack([np.ones_like(start), change, start, ideal, ideal**2, ideal**3, start * ideal, start**2])
 
 
-def fit_cycles(start, ideal, change, end, leak=None, significance=2.0):
+def fit_cycles(start, ideal, change, end, leak=None, offset=0.0, significance=2.0):
     """Least-squares fit of each cycle's error with a constant term, and the standard errors.
 
     leak, a function of the start level, gives the model's own leak from the OTA
-    gain, whose part of the error is taken out first so that the model does not
-    count it twice. Terms other than KEPT_TERMS are dropped one at a time, the
-    weakest first, while their estimate is below significance standard errors.
+    gain, and offset its own offset term in volts a cycle. Their part of the
+    error is taken out first, so that the model does not count them twice.
+    Terms other than KEPT_TERMS are dropped one at a time, the weakest first,
+    while their estimate is below significance standard errors.
     """
     start, ideal, change, end = (np.asarray(values, dtype=float) for values in (start, ideal, change, end))
     if not (start.shape == ideal.shape == change.shape == end.shape) or start.ndim != 1:
@@ -158,6 +132,7 @@ def fit_cycles(start, ideal, change, end, leak=None, significance=2.0):
     error = end - start - ideal
     if leak is not None:
         error -= (np.array([leak(level) for level in start]) - 1.0) * start
+    error -= offset
     basis = cycle_basis(start, ideal, change)
     kept = list(range(len(CYCLE_TERMS)))
     while True:
@@ -215,22 +190,6 @@ def gain_leak(params, n):
     return leak
 
 
-def step_series(found, bench, ideal_pattern, transfer_pattern):
-    """Ideal steps and transfer errors printed for n = 1, 2, ... by one bench."""
-    ideal, transfer = [], []
-    n = 1
-    while (bench, ideal_pattern.format(n=n)) in found:
-        key = (bench, transfer_pattern.format(n=n))
-        if key not in found:
-            raise ModelParamsError(f"{bench} printed {ideal_pattern.format(n=n)} but no {key[1]}")
-        ideal.append(found[(bench, ideal_pattern.format(n=n))])
-        transfer.append(found[key])
-        n += 1
-    if not ideal:
-        raise ModelParamsError(f"{bench} printed no {ideal_pattern.format(n=1)}")
-    return ideal, transfer
-
-
 def noise_per_sample(temp_c, noise_band_uv, noise_wide_uv, parasitic_ratio):
     """Input-referred rms noise of one sample of the first integrator, in volts differential.
 
@@ -261,24 +220,29 @@ def finite_gain_factor(gain_db, sum_ratio, parasitic_ratio):
     return 1.0 / (1.0 + (1.0 + sum_ratio + parasitic_ratio) / 10 ** (gain_db / 20))
 
 
-CYCLES = {1: ("int1_step", "cycle"), 2: ("int_steps", "cycle2")}
+CYCLES = {1: ("int1_step", "cycle"), 2: ("int_steps", "cycle2"), 3: ("int_steps", "cycle3"),
+          4: ("int_steps", "cycle4")}
 
 
 def cycle_fits(records, params):
-    """The cycle fits of INT1 and INT2 from the fixture records, on the model's own gain leak."""
+    """The cycle fits of the integrators from the fixture records, on the model's own leak and offset.
+
+    INT1's fit is left out when the records hold no int1_step cycles.
+    """
     found = {(record["bench"], record["figure"]): record["value"] for record in records}
-    return {n: fit_cycles(*cycle_series(found, bench, prefix), leak=gain_leak(params, n))
-            for n, (bench, prefix) in CYCLES.items() if n == 2 or (bench, f"{prefix}_ideal_1_v") in found}
+    return {n: fit_cycles(*cycle_series(found, bench, prefix), leak=gain_leak(params, n),
+                          offset=params[f"int{n}_sum_ratio"] * params[f"int{n}_offset_v"])
+            for n, (bench, prefix) in CYCLES.items() if n > 1 or (bench, f"{prefix}_ideal_1_v") in found}
 
 
 def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT, "spice"), int1_steps=True,
                      comparators=True):
     """The model's parameter set from one run of the fixtures at one corner and seed.
 
-    INT1 and INT2 take every transfer term from the fit of their ordinary cycles,
-    INT3 and INT4 a linear and a cubic term from their stretched steps. Without
-    int1_steps, INT1's transfer is the finite-gain factor of its own OTA's
-    mid-scale gain, and without comparators the comparators have no offset.
+    Every integrator takes its transfer terms from the fit of its ordinary
+    cycles. Without int1_steps, INT1's transfer is the finite-gain factor of its
+    own OTA's mid-scale gain, and without comparators the comparators have no
+    offset.
     """
     found = {(record["bench"], record["figure"]): record["value"] for record in records}
 
@@ -313,7 +277,7 @@ def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT,
         params[f"int{n}_swing_v"] = SWING[n]
         params[f"int{n}_offset_v"] = figure(bench, offset) * 1e-3
 
-    # transfer terms: ordinary cycles for INT1 and INT2, stretched steps for INT3 and INT4
+    # transfer terms from the ordinary cycles
     for n in (1, 2, 3, 4):
         params.update({f"int{n}_{term}": 0.0 for term in MODEL_TERMS})
     if int1_steps:
@@ -321,18 +285,11 @@ def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT,
         if 1 not in fits:
             raise ModelParamsError("the parameters hold no int1_step.cycle_ideal_1_v")
     else:
-        fits = {2: cycle_fits([record for record in records if record["bench"] != "int1_step"], params)[2]}
+        fits = cycle_fits([record for record in records if record["bench"] != "int1_step"], params)
         params["int1_transfer_1"] = finite_gain_factor(params["int1_gain_mid_db"], SUM_RATIOS[1],
                                                        params["int1_parasitic_ratio"])
     for n, fit in fits.items():
         params.update({f"int{n}_{term}": fit.values[term] for term in MODEL_TERMS})
-    steps = {
-        3: ("int_steps", "ideal3_{n}_v", "transfer3_{n}_pct"),
-        4: ("int_steps", "ideal4_{n}_v", "transfer4_{n}_pct"),
-    }
-    for n, (bench, ideal_name, transfer_name) in steps.items():
-        ideal, transfer = step_series(found, bench, ideal_name, transfer_name)
-        params[f"int{n}_transfer_1"], params[f"int{n}_transfer_3"] = fit_transfer(ideal, transfer)
 
     # noise: .noise for the first integrator, kT/C for the shaped ones
     params["int1_noise_v"] = noise_per_sample(temp_c, figure("int1_noise", "noise_band_uv"),

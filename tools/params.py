@@ -52,7 +52,7 @@ FIXTURES = {
         ("transfer_err_max_pct", "transfer2_err_pct", "transfer3_err_pct", "transfer4_err_pct",
          "settle_err_max_pct"),
         ("transfer2_{n}_pct", "level2_{n}_v", "ideal2_{n}_v"),
-        ("cycle2_start_{n}_v", "cycle2_ideal_{n}_v", "cycle2_change_{n}_v", "cycle2_end_{n}_v"),
+        tuple(f"cycle{stage}_{name}_{{n}}_v" for stage in (2, 3, 4) for name in ("start", "ideal", "change", "end")),
     ),
     "ota23_dc": Fixture(
         "benches/ota23_dc.sp",
