@@ -155,7 +155,7 @@ The two-flop reset synchroniser makes the logic act from the third rising edge a
 
 Transfer fit of the first integrator
 ------------------------------------
-The first fit of INT1's step errors with a linear and a cubic term gave transfer_3 = 0.059 per V^2 at ss_hot, and the model read HD3 = -75 dBc and 70.5 dB SNDR (signoff sim of the model bench, commit 222f008's working tree). The nine steps scatter by 0.5 mV rms about any odd curve, and steps of the same size differ by up to 1 mV with their start level, so the cubic was set by the scatter, at 1.3 times its standard error. The fit now keeps the cubic only where it exceeds twice its standard error, and fits transfer_1 alone otherwise. The same run then read HD3 = -96 dBc and 72.4 dB. A real cubic of 0.5 per V^2 in the same scatter is still kept (tests/test_model_params.py).
+The first fit of INT1's step errors with a linear and a cubic term gave transfer_3 = 0.059 per V^2 at ss_hot, and the model read HD3 = -75 dBc and 70.5 dB SNDR (signoff sim of the model bench, commit 222f008's working tree). The nine steps scatter by 0.5 mV rms about any odd curve, and steps of the same size differ by up to 1 mV with their start level, so the cubic was set by the scatter, at 1.3 times its standard error. The fit now keeps the cubic only where it exceeds twice its standard error, and fits transfer_1 alone otherwise. The same run then read HD3 = -96 dBc and 72.4 dB. A real cubic of 0.5 per V^2 in the same scatter is still kept (tests/test_model_params.py). That fit of stretched steps has since been replaced by the fit of ordinary cycles below.
 
 Replay of the transistor run
 ----------------------------
@@ -188,3 +188,11 @@ With the flow's stock Kogge-Stone adder map, synthesis of the logic with its sha
 CI time of the first whole run
 ------------------------------
 The first CI run with the model, the logic bench and the flow took 52.6 minutes and 242 core-minutes on a machine shared with other runs. The 40 mismatch samples took 7,213 s of one thread and the six modulator runs 3,853 s, and the flow started 24 minutes into the run, after the rows ahead of it. The mismatch samples now leave out INT1's step bench and take INT1's transfer from the finite-gain factor of the sample's own OTA1 gain, which moved the model's SNDR by 0.02 dB at ss_hot and fs_hot. The modulator bench leaves out the same step bench and the comparator bench, because its replay runs on the transistors' own bits and its cycle-200 word barely moves with comparator offsets or INT1's transfer.
+
+Coupling of the bottom plates into Ci
+-------------------------------------
+On ordinary 100 ns cycles of int1_step, INT1's level read at the end of phase 2 erred by up to 2.4 mV a step, against tens of microvolts on the stretched steps, and no fit in the step and the start level explained it (1.1 mV rms left). The output moves again when phase 2 ends, by -2.07 mV for each volt that the bottom plates then swing, from the reference level of the ending cycle to the next input: part of that swing couples into Ci (about 8 fF of the extracted OTA1 and int1_sc, signoff sim of int1_step at tt). Phase 1 holds the level that INT2 and the comparators take, so the cycle fixtures and the modulator bench now read every state 1 ns before phase 1 ends, and the fit takes the change of input from one cycle to the next as a term of its own. INT1's cycles then fit to 8.5 uV rms. The term is the input's first difference, so it vanishes for a DC or in-band input and the model leaves it out. INT2 to INT4 show none of it (below 2e-5 per volt).
+
+Transfer fit on ordinary cycles
+-------------------------------
+The int1_step and int_steps fixtures now end in ordinary 10 MHz cycles (35 for INT1, 13 for INT2 to INT4, at start levels from -0.72 to +0.72 V), so the fit holds slewing and incomplete settling. tools/model_params.py fits each cycle's error with a constant, the start level, the step up to its cube, their product, the square of the level and the input change, after taking out the model's own gain leak and offset term, and drops the weakest term while it stays under two standard errors. At tt (signoff sim of int1_step and int_steps, extracted OTA1 and int1_sc) INT1 keeps a constant of -0.283 mV (standard error 1.5 uV), a level term of -1.4e-4 and a gain of 0.99287 (1e-5), and no even or cubic term, so the model's HD3 comes from the gain's level dependence alone.
