@@ -28,9 +28,9 @@ MODEL_SEED = 1
 # with the comparator offsets, so that bench is left out.
 FIXTURES = [name for name in params.FIXTURES if name != "comparator"]
 
-# floors of the leak and gain agreement, below which a difference does not matter:
-# a leak off by 2e-4 moves the best code by about one step of 0.001, and a gain
-# off by 0.1 % moves the cancelled error by less than 0.1 dB
+# Floors of the leak and gain agreement, below which a difference does not matter:
+# 2e-4 is a fifth of the pole code's step of 0.001 in leak, and 0.1 % of gain a fifth
+# of the 0.5 % transfer error that the int2_transfer row allows.
 LEAK_FLOOR = 2e-4
 GAIN_FLOOR = 1e-3
 SPREADS = 3.0
