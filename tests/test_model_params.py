@@ -190,6 +190,10 @@ def test_parameters_from_the_fixture_cases():
     assert result["int1_transfer_3"] == 0.0
     assert result["int2_transfer_1"] == pytest.approx(0.9987, abs=1e-4)
     assert result["int3_transfer_1"] == pytest.approx(0.996, abs=2e-4)
+    # INT2 to INT4 take their leak from the fit alone, INT1 keeps its OTA's gain
+    assert result["int2_level_1"] == pytest.approx(-4e-4, abs=5e-5)
+    assert result["int2_gain_mid_db"] == result["int4_gain_neg_db"] == model_params.IDEAL_GAIN_DB
+    assert result["int1_gain_mid_db"] < 100
     assert result["int4_transfer_1"] == pytest.approx(0.997, abs=2e-4)
     # ota1's 570 fF on 4 pF, and ota2's pair at 40.8 x 0.75 of 136 x 1 on 1 pF
     assert result["int1_parasitic_ratio"] == pytest.approx((0.57012 + 0.005) / 4, rel=1e-6)

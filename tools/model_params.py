@@ -20,6 +20,8 @@ INTEGRATING_CAPS = {1: 4e-12, 2: 1e-12, 3: 0.4e-12, 4: 0.4e-12}
 FIRST_SAMPLING_CAPS = {1: 1e-12, 2: 0.5e-12, 3: 0.4e-12, 4: 0.2e-12}
 OTA_OF = {1: "ota1", 2: "ota2", 3: "ota3", 4: "ota3"}
 SWING = {1: 0.72, 2: 0.72, 3: 0.69, 4: 0.69}
+# gains from this value up are an ideal OTA in the model, which then adds no leak of its own
+IDEAL_GAIN_DB = 200.0
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
@@ -225,12 +227,16 @@ CYCLES = {1: ("int1_step", "cycle"), 2: ("int_steps", "cycle2"), 3: ("int_steps"
 
 
 def cycle_fits(records, params):
-    """The cycle fits of the integrators from the fixture records, on the model's own leak and offset.
+    """The cycle fits of the integrators from the fixture records, on the model's own offset terms.
 
+    INT1's fit also stands on the leak of its OTA's gain, which the model keeps
+    so that the first OTA's gain can be forced. INT2 to INT4 take their whole
+    leak from the fit: the DC gain of OTA2 and OTA3 over the swing, interpolated
+    as the model does, bends their leak in a way that the cycles do not show.
     INT1's fit is left out when the records hold no int1_step cycles.
     """
     found = {(record["bench"], record["figure"]): record["value"] for record in records}
-    return {n: fit_cycles(*cycle_series(found, bench, prefix), leak=gain_leak(params, n),
+    return {n: fit_cycles(*cycle_series(found, bench, prefix), leak=gain_leak(params, n) if n == 1 else None,
                           offset=params[f"int{n}_sum_ratio"] * params[f"int{n}_offset_v"])
             for n, (bench, prefix) in CYCLES.items() if n > 1 or (bench, f"{prefix}_ideal_1_v") in found}
 
@@ -240,7 +246,8 @@ def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT,
     """The model's parameter set from one run of the fixtures at one corner and seed.
 
     Every integrator takes its transfer terms from the fit of its ordinary
-    cycles. Without int1_steps, INT1's transfer is the finite-gain factor of its
+    cycles, and INT2 to INT4 their leak too, so that their OTAs count as ideal
+    in the model. Without int1_steps, INT1's transfer is the finite-gain factor of its
     own OTA's mid-scale gain, and without comparators the comparators have no
     offset.
     """
@@ -290,6 +297,8 @@ def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT,
                                                        params["int1_parasitic_ratio"])
     for n, fit in fits.items():
         params.update({f"int{n}_{term}": fit.values[term] for term in MODEL_TERMS})
+    for n in (2, 3, 4):
+        params.update({f"int{n}_gain_{level}_db": IDEAL_GAIN_DB for level in ("mid", "neg", "pos")})
 
     # noise: .noise for the first integrator, kT/C for the shaped ones
     params["int1_noise_v"] = noise_per_sample(temp_c, figure("int1_noise", "noise_band_uv"),
