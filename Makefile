@@ -105,12 +105,12 @@ signoff: build
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) run $(CONFIG)
 
 # noiseless transistor sine record beside the model at one corner, outside CI (about an hour at 2,048 cycles)
-# make sine CORNER=ss_hot; CYCLES=320 SETTLE=64 checks the tooling on a short record
+# make sine CORNER=ss_hot; CYCLES=256 SETTLE=64 checks the tooling on a short record
 CYCLES ?= 2048
 SETTLE ?= 256
 sine: build
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim benches/sine.toml sine --corner $(CORNER) \
-		--at cycles=$(CYCLES),settle=$(SETTLE) --out build/sine-$(CORNER)-$(CYCLES)
+	SINE_SETTLE=$(SETTLE) PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim benches/sine.toml sine \
+		--corner $(CORNER) --at cycles=$(CYCLES) --out build/sine-$(CORNER)-$(CYCLES)
 	cat build/sine-$(CORNER)-$(CYCLES)/spec/sine/*/sine_result.txt
 
 # block benches at the crossing corners, outside CI (about 10 minutes on 8 cores)

@@ -11,7 +11,7 @@ Run the check at one corner with::
     make sine CORNER=tt
     make sine CORNER=ss_hot
 
-The target runs ``signoff sim benches/sine.toml sine`` and prints the result file ``build/sine-CORNER-CYCLES/spec/sine/CORNER/sine_result.txt``. ``CYCLES`` (2,048 by default) sets the analysed record and ``SETTLE`` (256 by default) the cycles that come before it. ``make sine CYCLES=320 SETTLE=64`` checks the tooling in a few minutes. On a record shorter than 1,536 cycles the band is widened to hold the tone and its third harmonic, and the result says that it is not judged.
+The target runs ``signoff sim benches/sine.toml sine`` and prints the result file ``build/sine-CORNER-CYCLES/spec/sine/CORNER/sine_result.txt``. ``CYCLES`` (2,048 by default) sets the analysed record and ``SETTLE`` (256 by default) the cycles that come before it. ``make sine CYCLES=256 SETTLE=64`` checks the tooling in about ten minutes. On a record shorter than 1,536 cycles the band is widened to hold the tone and its third harmonic, and the result says that it is not judged.
 
 Method
 ------

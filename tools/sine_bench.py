@@ -226,7 +226,7 @@ def main():
             vdd = float(params.setting("SIGNOFF_VDD"))
             temp = float(params.setting("SIGNOFF_TEMP"))
             cycles = int(float(os.environ.get("SIGNOFF_CYCLES") or DEFAULT_CYCLES))
-            settle = int(float(os.environ.get("SIGNOFF_SETTLE") or DEFAULT_SETTLE))
+            settle = int(float(os.environ.get("SINE_SETTLE") or DEFAULT_SETTLE))
         except ValueError as error:
             raise SineError(f"bad bench setting: {error}")
         if settle < 1 or cycles < model_sim.BAND_DIVISOR:
