@@ -195,4 +195,10 @@ On ordinary 100 ns cycles of int1_step, INT1's level read at the end of phase 2 
 
 Transfer fit on ordinary cycles
 -------------------------------
-The int1_step and int_steps fixtures now end in ordinary 10 MHz cycles (35 for INT1, 13 for INT2 to INT4, at start levels from -0.72 to +0.72 V), so the fit holds slewing and incomplete settling. tools/model_params.py fits each cycle's error with a constant, the start level, the step up to its cube, their product, the square of the level and the input change, after taking out the model's own gain leak and offset term, and drops the weakest term while it stays under two standard errors. At tt (signoff sim of int1_step and int_steps, extracted OTA1 and int1_sc) INT1 keeps a constant of -0.283 mV (standard error 1.5 uV), a level term of -1.4e-4 and a gain of 0.99287 (1e-5), and no even or cubic term, so the model's HD3 comes from the gain's level dependence alone.
+The int1_step and int_steps fixtures now end in ordinary 10 MHz cycles (35 for INT1, 13 for INT2 to INT4, at start levels from -0.72 to +0.72 V), so the fit holds slewing and incomplete settling. tools/model_params.py fits each cycle's error with a constant, the start level, the step up to its cube, their product, the square of the level and the input change, after taking out the model's own offset term, and drops the weakest term while it stays under two standard errors. At tt (signoff sim of the model bench, extracted OTA1 and int1_sc) INT1 keeps a constant of -0.282 mV (standard error 1.9 uV), a level term of 9.9e-5 above its gain leak and a gain of 0.99286 (1.2e-5), and no even or cubic term, so the model's HD3 (-96.2 dBc) comes from the gain's level dependence alone. The cycles fit to 11 uV rms.
+
+INT2 to INT4 first took the fit on top of the leak that the model draws from the DC gain of OTA2 and OTA3 over the swing. At ss_hot that left INT2's replay residual at 0.80 of the ideal equations' and its leak at 1.00023, because the interpolated gain bends the leak in a way that the cycles do not show and the polynomial cannot undo. These integrators now take their whole leak from the fit and count their OTAs as ideal in the model. INT1 keeps its gain leak, which the forced 36 dB case of the model bench rescales.
+
+Leak and gain against the transistor run
+----------------------------------------
+Fitted without a constant, INT1's leak on cycles 100 to 200 of the modulator bench read 0.9970 at +0.5 FS, where the bench gives 0.99977, because the constant of -0.28 mV a cycle was taken up by the leak. With a constant term, INT1 reads a leak of 0.999864 (standard error 1.1e-6), a gain of 0.992917 (9e-7) and a constant of -0.276 mV at tt, against 0.999872, 0.992857 and -0.281 mV from the same fit of the model's replay (signoff sim of the modulator bench at tt). The states at +0.5 FS span -0.08 to +0.37 V for INT1 and -0.13 to +0.28 V for INT2, both signs, so the bench fits one run and does not repeat it at -0.5 FS.
