@@ -203,4 +203,4 @@ Leak and gain against the transistor run
 ----------------------------------------
 Fitted without a constant, INT1's leak on cycles 100 to 200 of the modulator bench read 0.9970 at +0.5 FS, where the bench gives 0.99977, because the constant of -0.28 mV a cycle was taken up by the leak. With a constant term, INT1 reads a leak of 0.999864 (standard error 1.1e-6), a gain of 0.992917 (9e-7) and a constant of -0.276 mV at tt, against 0.999872, 0.992857 and -0.281 mV from the same fit of the model's replay (signoff sim of the modulator bench at tt). The states at +0.5 FS span -0.08 to +0.37 V for INT1 and -0.13 to +0.28 V for INT2, both signs, so the bench fits one run and does not repeat it at -0.5 FS.
 
-With these fits the model's rms replay residual is at most 0.151, 0.157, 0.208, 0.195 and 0.265 of the ideal equations' at tt, ss_hot, fs_hot, ss_cold and ff_cold (worst integrator INT4, INT2, INT2, INT2 and INT2), and the worst leak or gain agreement is 0.24, 0.37, 0.56, 0.22 and 0.07 (signoff sim of the modulator bench at each corner, extracted OTA1 and int1_sc, input 0.5 FS). The int1_step fixture took 71 s against 38 s before the ordinary cycles, and int_steps 26 s against 20 s (tt, one thread, on a shared machine).
+With these fits the model's rms replay residual is at most 0.151, 0.157, 0.208, 0.195 and 0.265 of the ideal equations' at tt, ss_hot, fs_hot, ss_cold and ff_cold (worst integrator INT4, INT2, INT2, INT4 and INT4), and the worst leak or gain agreement is 0.24, 0.37, 0.56, 0.22 and 0.07 (signoff sim of the modulator bench at each corner, extracted OTA1 and int1_sc, input 0.5 FS). The int1_step fixture took 71 s against 38 s before the ordinary cycles, and int_steps 26 s against 20 s (tt, one thread, on a shared machine).
