@@ -3,6 +3,7 @@
 import math
 import os
 import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -19,6 +20,8 @@ INTEGRATING_CAPS = {1: 4e-12, 2: 1e-12, 3: 0.4e-12, 4: 0.4e-12}
 FIRST_SAMPLING_CAPS = {1: 1e-12, 2: 0.5e-12, 3: 0.4e-12, 4: 0.2e-12}
 OTA_OF = {1: "ota1", 2: "ota2", 3: "ota3", 4: "ota3"}
 SWING = {1: 0.72, 2: 0.72, 3: 0.69, 4: 0.69}
+# gains from this value up are an ideal OTA in the model, which then adds no leak of its own
+IDEAL_GAIN_DB = 200.0
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
@@ -124,47 +127,101 @@ def device_size(text, cell, instance):
     raise ModelParamsError(f"no instance {instance} in {cell}")
 
 
-def fit_transfer(ideal_steps, transfer_pct, significance=2.0):
-    """Odd fit of step transfer: actual = ideal (transfer_1 + transfer_3 ideal^2).
+# terms of the cycle fit, the error of one cycle's end level against the ideal step
+# (volts) in the start level v, the ideal step s and the change c of the input to the
+# next cycle: t0 + k c + l1 v + (t1 - 1) s + t2 s^2 + t3 s^3 + ls v s + l2 v^2
+CYCLE_TERMS = ("transfer_0", "input_change", "level_1", "transfer_1", "transfer_2", "transfer_3", "level_step",
+               "level_2")
+KEPT_TERMS = ("transfer_0", "input_change", "transfer_1")
+# the model takes every term but the input change, which a slow input never shows
+MODEL_TERMS = tuple(term for term in CYCLE_TERMS if term != "input_change")
 
-    The fit minimises the absolute step errors, so that small steps, whose
-    relative error is mostly a fixed charge, do not dominate. The cubic term is
-    kept only where it exceeds its standard error by the significance factor;
-    otherwise the scatter of the steps, not their shape, sets it, and
-    transfer_1 is fitted alone. With fewer than three step sizes only transfer_1 is
-    fitted.
+
+@dataclass
+class CycleFit:
+    values: dict
+    errors: dict
+    rms_v: float
+    cycles: int
+
+
+def cycle_basis(start, ideal, change):
+    return np.column_stack([np.ones_like(start), change, start, ideal, ideal**2, ideal**3, start * ideal, start**2])
+
+
+def fit_cycles(start, ideal, change, end, leak=None, offset=0.0, significance=2.0):
+    """Least-squares fit of each cycle's error with a constant term, and the standard errors.
+
+    leak, a function of the start level, gives the model's own leak from the OTA
+    gain, and offset its own offset term in volts a cycle. Their part of the
+    error is taken out first, so that the model does not count them twice.
+    Terms other than KEPT_TERMS are dropped one at a time, the weakest first,
+    while their estimate is below significance standard errors.
     """
-    ideal = np.asarray(ideal_steps, dtype=float)
-    transfer = np.asarray(transfer_pct, dtype=float)
-    if ideal.size == 0 or np.any(ideal == 0) or ideal.shape != transfer.shape:
-        raise ModelParamsError("the transfer fit needs nonzero steps, one error each")
-    error = ideal * transfer / 100.0
-    if np.unique(np.round(np.abs(ideal), 9)).size >= 3:
-        basis = np.column_stack([ideal, ideal**3])
-        (linear, cubic), *_ = np.linalg.lstsq(basis, error, rcond=None)
-        residual = error - basis @ np.array([linear, cubic])
-        variance = float(residual @ residual) / (ideal.size - 2)
-        spread = math.sqrt(variance * np.linalg.inv(basis.T @ basis)[1, 1])
-        if abs(cubic) > significance * spread:
-            return 1.0 + float(linear), float(cubic)
-    linear = float(np.dot(ideal, error) / np.dot(ideal, ideal))
-    return 1.0 + linear, 0.0
+    start, ideal, change, end = (np.asarray(values, dtype=float) for values in (start, ideal, change, end))
+    if not (start.shape == ideal.shape == change.shape == end.shape) or start.ndim != 1:
+        raise ModelParamsError("the cycle fit needs one start, step, input change and end per cycle")
+    if not np.all(np.isfinite(np.concatenate([start, ideal, change, end]))):
+        raise ModelParamsError("the cycle fit holds a value that is not finite")
+    error = end - start - ideal
+    if leak is not None:
+        error -= (np.array([leak(level) for level in start]) - 1.0) * start
+    error -= offset
+    basis = cycle_basis(start, ideal, change)
+    kept = list(range(len(CYCLE_TERMS)))
+    while True:
+        if start.size <= len(kept):
+            raise ModelParamsError(f"the cycle fit has {start.size} cycles for {len(kept)} terms")
+        columns = basis[:, kept]
+        if np.linalg.matrix_rank(columns) < len(kept):
+            raise ModelParamsError("the cycles do not tell the terms of the fit apart")
+        coefficients, *_ = np.linalg.lstsq(columns, error, rcond=None)
+        residual = error - columns @ coefficients
+        variance = float(residual @ residual) / (start.size - len(kept))
+        errors = np.sqrt(np.diag(np.linalg.inv(columns.T @ columns)) * variance)
+        optional = [(abs(value) / spread if spread > 0 else math.inf, index)
+                    for value, spread, index in zip(coefficients, errors, kept)
+                    if CYCLE_TERMS[index] not in KEPT_TERMS]
+        if not optional or min(optional)[0] >= significance:
+            break
+        kept.remove(min(optional)[1])
+    values = {term: 0.0 for term in CYCLE_TERMS}
+    spreads = {}
+    for value, spread, index in zip(coefficients, errors, kept):
+        values[CYCLE_TERMS[index]] = float(value)
+        spreads[CYCLE_TERMS[index]] = float(spread)
+    values["transfer_1"] += 1.0
+    return CycleFit(values, spreads, math.sqrt(float(residual @ residual) / start.size), int(start.size))
 
 
-def step_series(found, bench, ideal_pattern, transfer_pattern):
-    """Ideal steps and transfer errors printed for n = 1, 2, ... by one bench."""
-    ideal, transfer = [], []
+def cycle_series(found, bench, prefix):
+    """Start levels, ideal steps, input changes and end levels printed for cycles n = 1, 2, ..."""
+    names = ("start", "ideal", "change", "end")
+    series = {name: [] for name in names}
     n = 1
-    while (bench, ideal_pattern.format(n=n)) in found:
-        key = (bench, transfer_pattern.format(n=n))
-        if key not in found:
-            raise ModelParamsError(f"{bench} printed {ideal_pattern.format(n=n)} but no {key[1]}")
-        ideal.append(found[(bench, ideal_pattern.format(n=n))])
-        transfer.append(found[key])
+    while (bench, f"{prefix}_ideal_{n}_v") in found:
+        for name in names:
+            key = (bench, f"{prefix}_{name}_{n}_v")
+            if key not in found:
+                raise ModelParamsError(f"{bench} printed {prefix}_ideal_{n}_v but no {key[1]}")
+            series[name].append(found[key])
         n += 1
-    if not ideal:
-        raise ModelParamsError(f"{bench} printed no {ideal_pattern.format(n=1)}")
-    return ideal, transfer
+    if n == 1:
+        raise ModelParamsError(f"{bench} printed no {prefix}_ideal_1_v")
+    return [series[name] for name in names]
+
+
+def gain_leak(params, n):
+    """The model's leak of integrator n as a function of its level, as delaying_integrator forms it."""
+    def leak(volts):
+        swing = params[f"int{n}_swing_v"]
+        mid = params[f"int{n}_gain_mid_db"]
+        edge = params[f"int{n}_gain_neg_db"] if volts < 0 else params[f"int{n}_gain_pos_db"]
+        gain_db = mid + (edge - mid) * min(abs(volts) / swing, 1.0)
+        gain = 10 ** (gain_db / 20)
+        rho = params[f"int{n}_parasitic_ratio"]
+        return (1 + (1 + rho) / gain) / (1 + (1 + params[f"int{n}_sum_ratio"] + rho) / gain)
+    return leak
 
 
 def noise_per_sample(temp_c, noise_band_uv, noise_wide_uv):
@@ -195,12 +252,34 @@ def finite_gain_factor(gain_db, sum_ratio, parasitic_ratio):
     return 1.0 / (1.0 + (1.0 + sum_ratio + parasitic_ratio) / 10 ** (gain_db / 20))
 
 
+CYCLES = {1: ("int1_step", "cycle"), 2: ("int_steps", "cycle2"), 3: ("int_steps", "cycle3"),
+          4: ("int_steps", "cycle4")}
+
+
+def cycle_fits(records, params):
+    """The cycle fits of the integrators from the fixture records, on the model's own offset terms.
+
+    INT1's fit also stands on the leak of its OTA's gain, which the model keeps
+    so that the first OTA's gain can be forced. INT2 to INT4 take their whole
+    leak from the fit: the DC gain of OTA2 and OTA3 over the swing, interpolated
+    as the model does, bends their leak in a way that the cycles do not show.
+    INT1's fit is left out when the records hold no int1_step cycles.
+    """
+    found = {(record["bench"], record["figure"]): record["value"] for record in records}
+    return {n: fit_cycles(*cycle_series(found, bench, prefix), leak=gain_leak(params, n) if n == 1 else None,
+                          offset=params[f"int{n}_sum_ratio"] * params[f"int{n}_offset_v"])
+            for n, (bench, prefix) in CYCLES.items() if n > 1 or (bench, f"{prefix}_ideal_1_v") in found}
+
+
 def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT, "spice"), int1_steps=True,
                      comparators=True):
     """The model's parameter set from one run of the fixtures at one corner and seed.
 
-    Without int1_steps, INT1's transfer is the finite-gain factor of its own OTA's
-    mid-scale gain, and without comparators the comparators have no offset.
+    Every integrator takes its transfer terms from the fit of its ordinary
+    cycles, and INT2 to INT4 their leak too, so that their OTAs count as ideal
+    in the model. Without int1_steps, INT1's transfer is the finite-gain factor of its
+    own OTA's mid-scale gain, and without comparators the comparators have no
+    offset.
     """
     found = {(record["bench"], record["figure"]): record["value"] for record in records}
 
@@ -235,21 +314,21 @@ def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT,
         params[f"int{n}_swing_v"] = SWING[n]
         params[f"int{n}_offset_v"] = figure(bench, offset) * 1e-3
 
-    # transfer ratios from the step benches
-    steps = {
-        1: ("int1_step", "ideal_{n}_v", "transfer_{n}_pct"),
-        2: ("int_steps", "ideal2_{n}_v", "transfer2_{n}_pct"),
-        3: ("int_steps", "ideal3_{n}_v", "transfer3_{n}_pct"),
-        4: ("int_steps", "ideal4_{n}_v", "transfer4_{n}_pct"),
-    }
-    for n, (bench, ideal_name, transfer_name) in steps.items():
-        if n == 1 and not int1_steps:
-            params["int1_transfer_1"] = finite_gain_factor(params["int1_gain_mid_db"], SUM_RATIOS[1],
-                                                           params["int1_parasitic_ratio"])
-            params["int1_transfer_3"] = 0.0
-            continue
-        ideal, transfer = step_series(found, bench, ideal_name, transfer_name)
-        params[f"int{n}_transfer_1"], params[f"int{n}_transfer_3"] = fit_transfer(ideal, transfer)
+    # transfer terms from the ordinary cycles
+    for n in (1, 2, 3, 4):
+        params.update({f"int{n}_{term}": 0.0 for term in MODEL_TERMS})
+    if int1_steps:
+        fits = cycle_fits(records, params)
+        if 1 not in fits:
+            raise ModelParamsError("the parameters hold no int1_step.cycle_ideal_1_v")
+    else:
+        fits = cycle_fits([record for record in records if record["bench"] != "int1_step"], params)
+        params["int1_transfer_1"] = finite_gain_factor(params["int1_gain_mid_db"], SUM_RATIOS[1],
+                                                       params["int1_parasitic_ratio"])
+    for n, fit in fits.items():
+        params.update({f"int{n}_{term}": fit.values[term] for term in MODEL_TERMS})
+    for n in (2, 3, 4):
+        params.update({f"int{n}_gain_{level}_db": IDEAL_GAIN_DB for level in ("mid", "neg", "pos")})
 
     # noise: .noise for the first integrator, kT/C for the shaped ones
     params["int1_noise_v"] = noise_per_sample(temp_c, figure("int1_noise", "noise_band_uv"),
