@@ -128,10 +128,29 @@ def test_noise_per_sample_known_answer():
     assert band == pytest.approx(math.sqrt(4 * k_t / 1e-12 + 32 * (10e-6 * 0.8) ** 2), rel=1e-6)
 
 
+def test_noise_of_a_later_stage_known_answer():
+    print("INT3: 4kT/0.4 pF and the OTA's noise through 1/(1 + 1.625 + 0.375)")
+    k_t = 1.380649e-23 * 300.15
+    result = model_params.noise_per_sample(27.0, 10.0, 200.0, 0.375, 1.625, 0.4e-12)
+    expected = math.sqrt(4 * k_t / 0.4e-12 + (200e-6 / 3) ** 2 + 32 * (10e-6 / 3) ** 2)
+    assert result == pytest.approx(expected, rel=1e-6)
+    # the sum ratio counts: INT2's 0.75 passes more of the same OTA noise
+    int2 = model_params.noise_per_sample(27.0, 1e-9, 200.0, 0.0, 0.75, 0.4e-12)
+    int3 = model_params.noise_per_sample(27.0, 1e-9, 200.0, 0.0, 1.625, 0.4e-12)
+    assert int2 > int3
+
+
 @pytest.mark.parametrize("band, wide", [(0.0, 100.0), (10.0, -1.0), (float("nan"), 100.0)])
 def test_noise_rejects_missing_figures(band, wide):
     with pytest.raises(model_params.ModelParamsError):
         model_params.noise_per_sample(27.0, band, wide, 0.1)
+
+
+@pytest.mark.parametrize("sum_ratio, parasitic_ratio, sampling_cap", [(0.0, 0.1, 1e-12), (0.75, -0.1, 1e-12),
+                                                                      (0.75, 0.1, 0.0), (float("nan"), 0.1, 1e-12)])
+def test_noise_rejects_a_bad_stage(sum_ratio, parasitic_ratio, sampling_cap):
+    with pytest.raises(model_params.ModelParamsError):
+        model_params.noise_per_sample(27.0, 10.0, 100.0, parasitic_ratio, sum_ratio, sampling_cap)
 
 
 # whole parameter set
@@ -154,6 +173,32 @@ def test_parameters_from_the_fixture_cases():
     assert set(result) >= {f"int{n}_{name}" for n in range(1, 5) for name in
                            ("sum_ratio", "parasitic_ratio", "gain_mid_db", "gain_neg_db", "gain_pos_db",
                             "swing_v", "transfer_1", "transfer_3", "offset_v", "noise_v")}
+
+
+def test_later_stages_take_their_own_ota_noise():
+    print("integrators 2 to 4 from the int23_noise case at 105 C")
+    result = model_params.model_parameters(records_from_cases(), NETLIST, 105.0)
+    k_t = 1.380649e-23 * 378.15
+    # INT2: 0.5 pF, 80.27 uV in band and 441.02 uV above it, through 1/(1.75 + Cp/Ci)
+    feedback = 1 / (1.75 + result["int2_parasitic_ratio"])
+    expected = math.sqrt(4 * k_t / 0.5e-12 + (feedback * 441.0248e-6) ** 2 + 32 * (feedback * 80.26714e-6) ** 2)
+    assert result["int2_noise_v"] == pytest.approx(expected, rel=1e-6)
+    # INT3 and INT4 share OTA3 but not their noise: 135.26 and 94.73 uV in band
+    feedback = 1 / (2.625 + result["int3_parasitic_ratio"])
+    expected = math.sqrt(4 * k_t / 0.4e-12 + (feedback * 672.3761e-6) ** 2 + 32 * (feedback * 135.262e-6) ** 2)
+    assert result["int3_noise_v"] == pytest.approx(expected, rel=1e-6)
+    feedback = 1 / (1.75 + result["int4_parasitic_ratio"])
+    expected = math.sqrt(4 * k_t / 0.2e-12 + (feedback * 566.3018e-6) ** 2 + 32 * (feedback * 94.73077e-6) ** 2)
+    assert result["int4_noise_v"] == pytest.approx(expected, rel=1e-6)
+    # each is above its kT/C alone
+    for n, capacitance in ((2, 0.5e-12), (3, 0.4e-12), (4, 0.2e-12)):
+        assert result[f"int{n}_noise_v"] > 1.2 * math.sqrt(4 * k_t / capacitance)
+
+
+def test_parameters_fail_without_a_later_stage_figure():
+    records = [record for record in records_from_cases() if record["figure"] != "noise3_wide_uv"]
+    with pytest.raises(model_params.ModelParamsError, match="int23_noise.noise3_wide_uv"):
+        model_params.model_parameters(records, NETLIST, 27.0)
 
 
 def test_parameters_fail_without_a_figure():

@@ -13,7 +13,6 @@ VREF = 0.6
 
 # Sampling and integrating capacitors of the specification and the plan, per side
 INT1_CS = 1e-12
-INT1_CI = 4e-12
 SUM_RATIOS = {1: 0.25, 2: 0.75, 3: 1.625, 4: 0.75}
 INTEGRATING_CAPS = {1: 4e-12, 2: 1e-12, 3: 0.4e-12, 4: 0.4e-12}
 FIRST_SAMPLING_CAPS = {1: 1e-12, 2: 0.5e-12, 3: 0.4e-12, 4: 0.2e-12}
@@ -135,29 +134,31 @@ def step_series(found, bench, ideal_pattern, transfer_pattern):
     return ideal, transfer
 
 
-def noise_per_sample(temp_c, noise_band_uv, noise_wide_uv, parasitic_ratio):
-    """Input-referred rms noise of one sample of the first integrator, in volts differential.
+def noise_per_sample(temp_c, noise_band_uv, noise_wide_uv, parasitic_ratio, sum_ratio=SUM_RATIOS[1],
+                     sampling_cap=INT1_CS):
+    """Input-referred rms noise of one sample of an integrator, in volts differential.
 
     Sampling on Cs in phase 1 and the switches in phase 2 each leave kT/Cs a side,
     4kT/Cs differential in all. The OTA's output noise in phase 2, from .noise, is
-    referred to its input by the feedback factor Ci/(Ci + Cs + Cp). Above the band
-    it is sampled and folds evenly over the Nyquist band, so 1/OSR of it lies in
-    band. The in-band part, mostly 1/f, stays in band whole, so it enters the white
-    sequence OSR times larger.
+    referred to its input by the feedback factor Ci/(Ci + Cs + Cp), where Cs is
+    every capacitor on the virtual ground in that phase (sum_ratio Ci). Above the
+    band it is sampled and folds evenly over the Nyquist band, so 1/OSR of it lies
+    in band. The in-band part, mostly 1/f, stays in band whole, so it enters the
+    white sequence OSR times larger. Behind the first stage that part is first-order
+    shaped in the loop but counted here as white, which overstates it.
     """
     for name, value in (("noise_band_uv", noise_band_uv), ("noise_wide_uv", noise_wide_uv)):
         if not (value > 0 and math.isfinite(value)):
             raise ModelParamsError(f"{name} must be positive, found {value}")
+    if not (sum_ratio > 0 and parasitic_ratio >= 0 and sampling_cap > 0):
+        raise ModelParamsError(f"no feedback factor from sum ratio {sum_ratio} and parasitic ratio "
+                               f"{parasitic_ratio} with Cs {sampling_cap}")
     kelvin = temp_c + 273.15
-    feedback = INT1_CI / (INT1_CI + INT1_CS + parasitic_ratio * INT1_CI)
-    switches = 4 * BOLTZMANN * kelvin / INT1_CS
+    feedback = 1.0 / (1.0 + sum_ratio + parasitic_ratio)
+    switches = 4 * BOLTZMANN * kelvin / sampling_cap
     wide = (feedback * noise_wide_uv * 1e-6) ** 2
     band = (feedback * noise_band_uv * 1e-6) ** 2
     return math.sqrt(switches + wide + OSR * band)
-
-
-def sampled_kt_c(temp_c, capacitance):
-    return math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) / capacitance)
 
 
 def finite_gain_factor(gain_db, sum_ratio, parasitic_ratio):
@@ -221,11 +222,13 @@ def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT,
         ideal, transfer = step_series(found, bench, ideal_name, transfer_name)
         params[f"int{n}_transfer_1"], params[f"int{n}_transfer_3"] = fit_transfer(ideal, transfer)
 
-    # noise: .noise for the first integrator, kT/C for the shaped ones
+    # noise: kT/C of the first sampling capacitor and the OTA's .noise in phase 2
     params["int1_noise_v"] = noise_per_sample(temp_c, figure("int1_noise", "noise_band_uv"),
                                               figure("int1_noise", "noise_wide_uv"), params["int1_parasitic_ratio"])
     for n in (2, 3, 4):
-        params[f"int{n}_noise_v"] = sampled_kt_c(temp_c, FIRST_SAMPLING_CAPS[n])
+        params[f"int{n}_noise_v"] = noise_per_sample(
+            temp_c, figure("int23_noise", f"noise{n}_band_uv"), figure("int23_noise", f"noise{n}_wide_uv"),
+            params[f"int{n}_parasitic_ratio"], SUM_RATIOS[n], FIRST_SAMPLING_CAPS[n])
 
     params["cmp1_offset_v"] = figure("comparator", "offset1_mv") * 1e-3 if comparators else 0.0
     params["cmp2_offset_v"] = figure("comparator", "offset2_mv") * 1e-3 if comparators else 0.0

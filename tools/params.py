@@ -62,6 +62,11 @@ FIXTURES = {
         "benches/int1_noise.sp",
         ("pair_cin_ff", "noise_band_uv", "noise_wide_uv"),
     ),
+    "int23_noise": Fixture(
+        "benches/int23_noise.sp",
+        ("noise2_band_uv", "noise2_wide_uv", "noise3_band_uv", "noise3_wide_uv", "noise4_band_uv",
+         "noise4_wide_uv"),
+    ),
 }
 
 
