@@ -162,6 +162,10 @@ let cm4 = (v(o4p) + v(o4n))/2 - v(vcm)
 * and its distance from vcm at that 40 ns point. Every time point counts.
 * The same two figures against the common mode at p2 rising separate the
 * kick of the step from a standing offset of the common-mode loop.
+* Delete every figure of a cycle before measuring it, because a failed measure
+* keeps its old value and would judge the cycle on an earlier one. A cycle
+* counts only when all of its figures exist, and the figures are printed only
+* when all ten cycles count.
 let kick1 = 0
 let kick2 = 0
 let kick3 = 0
@@ -180,10 +184,31 @@ let own_return3 = 0
 let own_return4 = 0
 let cycles = 0
 let cycle = 8
+let t_start = 0
+let t_open = 0
+let t_40 = 0
+let high1 = 0
+let high2 = 0
+let high3 = 0
+let high4 = 0
+let low1 = 0
+let low2 = 0
+let low3 = 0
+let low4 = 0
+let end1 = 0
+let end2 = 0
+let end3 = 0
+let end4 = 0
+let start1 = 0
+let start2 = 0
+let start3 = 0
+let start4 = 0
 while cycle < 18
+  unlet t_start t_open t_40 high1 high2 high3 high4 low1 low2 low3 low4 end1 end2 end3 end4 start1 start2 start3 start4
   let t_from = cycle*100n + 40n
-  meas tran t_start when v(p2)=$&low rise=1 from=$&t_from
-  meas tran t_open when v(p2d)=$&half rise=1 from=$&t_from
+  let t_to = cycle*100n + 100n
+  meas tran t_start when v(p2)=$&low rise=1 from=$&t_from to=$&t_to
+  meas tran t_open when v(p2d)=$&half rise=1 from=$&t_from to=$&t_to
   let t_40 = t_open + 40n
   meas tran high1 max cm1 from=$&t_start to=$&t_40
   meas tran low1 min cm1 from=$&t_start to=$&t_40
@@ -217,7 +242,7 @@ while cycle < 18
   let own_return2 = max(own_return2, abs(end2 - start2))
   let own_return3 = max(own_return3, abs(end3 - start3))
   let own_return4 = max(own_return4, abs(end4 - start4))
-  let cycles = cycles + 1
+  let cycles = cycles + 1 + 0*(t_start + t_open + t_40 + high1 + high2 + high3 + high4 + low1 + low2 + low3 + low4 + end1 + end2 + end3 + end4 + start1 + start2 + start3 + start4)
   let cycle = cycle + 1
 end
 
@@ -237,8 +262,12 @@ let step_return1_mv = own_return1*1e3
 let step_return2_mv = own_return2*1e3
 let step_return3_mv = max(own_return3, own_return4)*1e3
 let judged_cycles = cycles
-print cm_kick1_mv cm_kick2_mv cm_kick3_mv cm_return1_mv cm_return2_mv cm_return3_mv
-print cm_kick23_mv cm_return23_mv judged_cycles
-print step_kick1_mv step_kick2_mv step_kick3_mv step_return1_mv step_return2_mv step_return3_mv
+if judged_cycles = 10
+  print cm_kick1_mv cm_kick2_mv cm_kick3_mv cm_return1_mv cm_return2_mv cm_return3_mv
+  print cm_kick23_mv cm_return23_mv judged_cycles
+  print step_kick1_mv step_kick2_mv step_kick3_mv step_return1_mv step_return2_mv step_return3_mv
+else
+  echo "cm_steps: only $&judged_cycles of 10 cycles measured"
+end
 .endc
 .end
