@@ -188,3 +188,9 @@ With the flow's stock Kogge-Stone adder map, synthesis of the logic with its sha
 CI time of the first whole run
 ------------------------------
 The first CI run with the model, the logic bench and the flow took 52.6 minutes and 242 core-minutes on a machine shared with other runs. The 40 mismatch samples took 7,213 s of one thread and the six modulator runs 3,853 s, and the flow started 24 minutes into the run, after the rows ahead of it. The mismatch samples now leave out INT1's step bench and take INT1's transfer from the finite-gain factor of the sample's own OTA1 gain, which moved the model's SNDR by 0.02 dB at ss_hot and fs_hot. The modulator bench leaves out the same step bench and the comparator bench, because its replay runs on the transistors' own bits and its cycle-200 word barely moves with comparator offsets or INT1's transfer.
+
+Common-mode kick of OTA2 and OTA3
+---------------------------------
+With sinks of 60 and 40 uA against tails of 80 and 60 uA, the side of OTA2 or OTA3 that takes the whole tail in a slew lost its cascode current, and the two outputs slewed with unequal currents. On the full-scale steps of cm_steps the output common mode moved up to 60.3 mV (OTA2) and 56.9 mV (OTA3) from vcm at tt, 77.1 and 82.8 mV at ss_cold and 39.4 and 52.7 mV at fs_hot (signoff sim of cm_steps, schematic OTA2 and OTA3). The cascode branches now carry half the tail, 40 uA in OTA2 and 30 uA in OTA3, so that each side sinks the whole tail, with half of each sink on the common-mode control. The same steps now move the common mode 25.1 and 28.1 mV at tt, 21.9 and 32.2 mV at ss_cold and 26.0 and 29.6 mV at fs_hot. The PMOS load sources then carry twice the current at the same size per finger, so the least gain fell from 51.07 to 48.30 dB (OTA2) and from 56.73 to 52.22 dB (OTA3) at fs_hot (signoff sim of ota23_dc), and INT2's transfer error at fs_hot rose from 0.323 to 0.447 % (int_steps).
+
+What is left does not come from the fold nodes. Every transfer phase starts with a rise of 17 to 28 mV about 3.6 ns after p2, also in cycles whose step is zero, and the common mode stands 6 mV above vcm in phase 1 and 14 mV above it in phase 2 at tt, while the control node of the common-mode loop sits only 3.5 mV above vbn (cm_steps at tt with the control nodes saved, outside signoff). The phase-edge charge of the switched-capacitor common-mode loop and its phase-dependent load set both, so cm_steps prints its figures against vcm, as the rule reads them, and against the level at p2 rising, which isolates the kick of the step.
