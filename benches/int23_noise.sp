@@ -112,21 +112,72 @@ let out4_cm_v = (v(o4p) + v(o4n))/2
 print out2_cm_v out3_cm_v out4_cm_v
 
 * output noise of each integrator in the band and above it, 1/f included
+* Weight the in-band spectrum by the shaping that the loop and the cancellation
+* filter give each integrator's noise, (f/fb)^2k with k = 1 for INT2, 2 for INT3
+* and 3 for INT4, and print the white in-band noise of the same weighted power.
+* The model draws white noise, so its shaping then passes the right power,
+* where the plain band figure would count the 1/f part as white. The weighting
+* is checked by integrating the plain spectrum the same way.
 noise v(o2p, o2n) vrefpsrc dec 40 150 156.25k
 let noise2_band_uv = onoise_total*1e6
-print noise2_band_uv
+let spectrum = noise1.onoise_spectrum^2
+let frequency = real(noise1.frequency)
+let last = length(frequency) - 1
+let f_low = frequency[0,last-1]
+let f_high = frequency[1,last]
+let p_low = spectrum[0,last-1]
+let p_high = spectrum[1,last]
+let edge = frequency[last]
+let plain_uv = sqrt(mean((p_low + p_high)/2*(f_high - f_low))*last)*1e6
+let weighted = mean((p_low*(f_low/edge)^2 + p_high*(f_high/edge)^2)/2*(f_high - f_low))*last
+if abs(plain_uv/noise2_band_uv - 1) < 0.01
+  let noise2_shaped_uv = sqrt(3*weighted)*1e6
+  print noise2_band_uv noise2_shaped_uv
+else
+  echo "int23_noise: the weighted integral of INT2 does not reproduce its band noise"
+end
 noise v(o2p, o2n) vrefpsrc dec 40 156.25k 10g
 let noise2_wide_uv = onoise_total*1e6
 print noise2_wide_uv
 noise v(o3p, o3n) vrefpsrc dec 40 150 156.25k
 let noise3_band_uv = onoise_total*1e6
-print noise3_band_uv
+let spectrum = noise5.onoise_spectrum^2
+let frequency = real(noise5.frequency)
+let last = length(frequency) - 1
+let f_low = frequency[0,last-1]
+let f_high = frequency[1,last]
+let p_low = spectrum[0,last-1]
+let p_high = spectrum[1,last]
+let edge = frequency[last]
+let plain_uv = sqrt(mean((p_low + p_high)/2*(f_high - f_low))*last)*1e6
+let weighted = mean((p_low*(f_low/edge)^4 + p_high*(f_high/edge)^4)/2*(f_high - f_low))*last
+if abs(plain_uv/noise3_band_uv - 1) < 0.01
+  let noise3_shaped_uv = sqrt(5*weighted)*1e6
+  print noise3_band_uv noise3_shaped_uv
+else
+  echo "int23_noise: the weighted integral of INT3 does not reproduce its band noise"
+end
 noise v(o3p, o3n) vrefpsrc dec 40 156.25k 10g
 let noise3_wide_uv = onoise_total*1e6
 print noise3_wide_uv
 noise v(o4p, o4n) vrefpsrc dec 40 150 156.25k
 let noise4_band_uv = onoise_total*1e6
-print noise4_band_uv
+let spectrum = noise9.onoise_spectrum^2
+let frequency = real(noise9.frequency)
+let last = length(frequency) - 1
+let f_low = frequency[0,last-1]
+let f_high = frequency[1,last]
+let p_low = spectrum[0,last-1]
+let p_high = spectrum[1,last]
+let edge = frequency[last]
+let plain_uv = sqrt(mean((p_low + p_high)/2*(f_high - f_low))*last)*1e6
+let weighted = mean((p_low*(f_low/edge)^6 + p_high*(f_high/edge)^6)/2*(f_high - f_low))*last
+if abs(plain_uv/noise4_band_uv - 1) < 0.01
+  let noise4_shaped_uv = sqrt(7*weighted)*1e6
+  print noise4_band_uv noise4_shaped_uv
+else
+  echo "int23_noise: the weighted integral of INT4 does not reproduce its band noise"
+end
 noise v(o4p, o4n) vrefpsrc dec 40 156.25k 10g
 let noise4_wide_uv = onoise_total*1e6
 print noise4_wide_uv

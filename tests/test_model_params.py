@@ -176,19 +176,19 @@ def test_parameters_from_the_fixture_cases():
 
 
 def test_later_stages_take_their_own_ota_noise():
-    print("integrators 2 to 4 from the int23_noise case at 105 C")
+    print("integrators 2 to 4 from the int23_noise case at 105 C, in-band parts after their shaping")
     result = model_params.model_parameters(records_from_cases(), NETLIST, 105.0)
     k_t = 1.380649e-23 * 378.15
-    # INT2: 0.5 pF, 80.27 uV in band and 441.02 uV above it, through 1/(1.75 + Cp/Ci)
+    # INT2: 0.5 pF, 55.40 uV shaped in band and 478.39 uV above it, through 1/(1.75 + Cp/Ci)
     feedback = 1 / (1.75 + result["int2_parasitic_ratio"])
-    expected = math.sqrt(4 * k_t / 0.5e-12 + (feedback * 441.0248e-6) ** 2 + 32 * (feedback * 80.26714e-6) ** 2)
+    expected = math.sqrt(4 * k_t / 0.5e-12 + (feedback * 478.3903e-6) ** 2 + 32 * (feedback * 55.39603e-6) ** 2)
     assert result["int2_noise_v"] == pytest.approx(expected, rel=1e-6)
-    # INT3 and INT4 share OTA3 but not their noise: 135.26 and 94.73 uV in band
+    # INT3 and INT4 share OTA3 but not their noise: 92.26 and 62.39 uV shaped in band
     feedback = 1 / (2.625 + result["int3_parasitic_ratio"])
-    expected = math.sqrt(4 * k_t / 0.4e-12 + (feedback * 672.3761e-6) ** 2 + 32 * (feedback * 135.262e-6) ** 2)
+    expected = math.sqrt(4 * k_t / 0.4e-12 + (feedback * 749.4919e-6) ** 2 + 32 * (feedback * 92.26332e-6) ** 2)
     assert result["int3_noise_v"] == pytest.approx(expected, rel=1e-6)
     feedback = 1 / (1.75 + result["int4_parasitic_ratio"])
-    expected = math.sqrt(4 * k_t / 0.2e-12 + (feedback * 566.3018e-6) ** 2 + 32 * (feedback * 94.73077e-6) ** 2)
+    expected = math.sqrt(4 * k_t / 0.2e-12 + (feedback * 632.0496e-6) ** 2 + 32 * (feedback * 62.38687e-6) ** 2)
     assert result["int4_noise_v"] == pytest.approx(expected, rel=1e-6)
     # each is above its kT/C alone
     for n, capacitance in ((2, 0.5e-12), (3, 0.4e-12), (4, 0.2e-12)):
@@ -196,9 +196,10 @@ def test_later_stages_take_their_own_ota_noise():
 
 
 def test_parameters_fail_without_a_later_stage_figure():
-    records = [record for record in records_from_cases() if record["figure"] != "noise3_wide_uv"]
-    with pytest.raises(model_params.ModelParamsError, match="int23_noise.noise3_wide_uv"):
-        model_params.model_parameters(records, NETLIST, 27.0)
+    for name in ("noise3_wide_uv", "noise4_shaped_uv"):
+        records = [record for record in records_from_cases() if record["figure"] != name]
+        with pytest.raises(model_params.ModelParamsError, match=f"int23_noise.{name}"):
+            model_params.model_parameters(records, NETLIST, 27.0)
 
 
 def test_parameters_fail_without_a_figure():

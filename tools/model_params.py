@@ -144,8 +144,8 @@ def noise_per_sample(temp_c, noise_band_uv, noise_wide_uv, parasitic_ratio, sum_
     every capacitor on the virtual ground in that phase (sum_ratio Ci). Above the
     band it is sampled and folds evenly over the Nyquist band, so 1/OSR of it lies
     in band. The in-band part, mostly 1/f, stays in band whole, so it enters the
-    white sequence OSR times larger. Behind the first stage that part is first-order
-    shaped in the loop but counted here as white, which overstates it.
+    white sequence OSR times larger. Behind the first integrator the deck gives
+    that part as the white noise of equal power after the stage's shaping.
     """
     for name, value in (("noise_band_uv", noise_band_uv), ("noise_wide_uv", noise_wide_uv)):
         if not (value > 0 and math.isfinite(value)):
@@ -227,7 +227,7 @@ def model_parameters(records, netlist_text, temp_c, cells_dir=os.path.join(ROOT,
                                               figure("int1_noise", "noise_wide_uv"), params["int1_parasitic_ratio"])
     for n in (2, 3, 4):
         params[f"int{n}_noise_v"] = noise_per_sample(
-            temp_c, figure("int23_noise", f"noise{n}_band_uv"), figure("int23_noise", f"noise{n}_wide_uv"),
+            temp_c, figure("int23_noise", f"noise{n}_shaped_uv"), figure("int23_noise", f"noise{n}_wide_uv"),
             params[f"int{n}_parasitic_ratio"], SUM_RATIOS[n], FIRST_SAMPLING_CAPS[n])
 
     params["cmp1_offset_v"] = figure("comparator", "offset1_mv") * 1e-3 if comparators else 0.0

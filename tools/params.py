@@ -64,8 +64,8 @@ FIXTURES = {
     ),
     "int23_noise": Fixture(
         "benches/int23_noise.sp",
-        ("noise2_band_uv", "noise2_wide_uv", "noise3_band_uv", "noise3_wide_uv", "noise4_band_uv",
-         "noise4_wide_uv"),
+        ("noise2_band_uv", "noise2_shaped_uv", "noise2_wide_uv", "noise3_band_uv", "noise3_shaped_uv",
+         "noise3_wide_uv", "noise4_band_uv", "noise4_shaped_uv", "noise4_wide_uv"),
     ),
 }
 
