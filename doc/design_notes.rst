@@ -194,3 +194,7 @@ Common-mode kick of OTA2 and OTA3
 With sinks of 60 and 40 uA against tails of 80 and 60 uA, the side of OTA2 or OTA3 that takes the whole tail in a slew lost its cascode current, and the two outputs slewed with unequal currents. On the full-scale steps of cm_steps the output common mode moved up to 60.3 mV (OTA2) and 56.9 mV (OTA3) from vcm at tt, 77.1 and 82.8 mV at ss_cold and 39.4 and 52.7 mV at fs_hot (signoff sim of cm_steps, schematic OTA2 and OTA3). The cascode branches now carry half the tail, 40 uA in OTA2 and 30 uA in OTA3, so that each side sinks the whole tail, with half of each sink on the common-mode control. The same steps now move the common mode 25.1 and 28.1 mV at tt, 21.9 and 32.2 mV at ss_cold and 26.0 and 29.6 mV at fs_hot. The PMOS load sources then carry twice the current at the same size per finger, so the least gain fell from 51.07 to 48.30 dB (OTA2) and from 56.73 to 52.22 dB (OTA3) at fs_hot (signoff sim of ota23_dc), and INT2's transfer error at fs_hot rose from 0.323 to 0.447 % (int_steps).
 
 What is left does not come from the fold nodes. Every transfer phase starts with a rise of 17 to 28 mV about 3.6 ns after p2, also in cycles whose step is zero, and the common mode stands 6 mV above vcm in phase 1 and 14 mV above it in phase 2 at tt, while the control node of the common-mode loop sits only 3.5 mV above vbn (cm_steps at tt with the control nodes saved, outside signoff). The phase-edge charge of the switched-capacitor common-mode loop and its phase-dependent load set both, so cm_steps prints its figures against vcm, as the rule reads them, and against the level at p2 rising, which isolates the kick of the step. Doubling each Cc to 100 and 60 fF, in step with the control sinks' gate area, brought the kicks at tt to 22.1 and 21.3 mV but left 27.1 and 31.5 mV at fs_hot, and raised the settling error of integrators 2 to 4 at fs_hot from 0.277 to 0.380 % (signoff sim of cm_steps and int_steps, schematic), so Cc stays at 50 and 30 fF. The 2 pF on each bias line still counts: with a copy of the bias cell without them, the kicks read 34.4 and 44.3 mV at tt and 31.9 and 43.4 mV at ss_cold (cm_steps run by hand on the signoff netlist).
+
+Noise of integrators 2 to 4
+---------------------------
+The model gave integrators 2 to 4 only kT/C of their first sampling capacitor. int23_noise now runs .noise on INT2 with OTA2 and on INT3 and INT4 with OTA3 in the transfer phase, each loaded as in the modulator, and the model refers each OTA's output noise to its input through its own feedback factor, as it does for the first integrator. The in-band part is mostly 1/f. Counted as white, as for the first integrator, it took the calibrated SNDR at ss_hot from 72.48 dB (kT/C alone) to 71.67 dB, although the loop and the cancellation filter shape the noise of INT2, INT3 and INT4 by (f/fb)^2, ^4 and ^6 near the band, and those weights leave little of a 1/f spectrum. The deck now also prints the white in-band noise whose power after that weighting equals the weighted power of the spectrum, for example 55.4 uV against 92.3 uV for INT2 at ss_hot, and the model takes that figure. The calibrated SNDR is then 72.00 dB at ss_hot and 71.57 dB at fs_hot, against 72.48 and 72.13 dB with kT/C alone (signoff sim of model, schematic OTA2 and OTA3, extracted OTA1). OTA2 and OTA3 as they stood before their sinks carried the whole tail give 72.00 and 71.79 dB with the same parameters otherwise (the model with the int23_noise figures of the old netlists, run by hand), so the resize costs about 0.2 dB at fs_hot. These are estimates from .noise of a clocked circuit.
