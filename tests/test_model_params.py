@@ -190,10 +190,29 @@ def test_noise_per_sample_known_answer():
     assert hot == pytest.approx(math.sqrt(2 * 1.380649e-23 * 378.15 / 1e-12), rel=1e-6)
 
 
+def test_noise_of_a_later_stage_known_answer():
+    print("INT3: 4kT/0.4 pF and the OTA's noise through 1/(1 + 1.625 + 0.375)")
+    k_t = 1.380649e-23 * 300.15
+    result = model_params.stage_noise_per_sample(27.0, 10.0, 200.0, 0.375, 1.625, 0.4e-12)
+    expected = math.sqrt(4 * k_t / 0.4e-12 + (200e-6 / 3) ** 2 + 32 * (10e-6 / 3) ** 2)
+    assert result == pytest.approx(expected, rel=1e-6)
+    # the sum ratio counts: INT2's 0.75 passes more of the same OTA noise
+    int2 = model_params.stage_noise_per_sample(27.0, 1e-9, 200.0, 0.0, 0.75, 0.4e-12)
+    int3 = model_params.stage_noise_per_sample(27.0, 1e-9, 200.0, 0.0, 1.625, 0.4e-12)
+    assert int2 > int3
+
+
 @pytest.mark.parametrize("band, wide", [(0.0, 100.0), (10.0, -1.0), (float("nan"), 100.0)])
 def test_noise_rejects_missing_figures(band, wide):
     with pytest.raises(model_params.ModelParamsError):
         model_params.noise_per_sample(27.0, band, wide)
+
+
+@pytest.mark.parametrize("sum_ratio, parasitic_ratio, sampling_cap", [(0.0, 0.1, 1e-12), (0.75, -0.1, 1e-12),
+                                                                      (0.75, 0.1, 0.0), (float("nan"), 0.1, 1e-12)])
+def test_noise_rejects_a_bad_stage(sum_ratio, parasitic_ratio, sampling_cap):
+    with pytest.raises(model_params.ModelParamsError):
+        model_params.stage_noise_per_sample(27.0, 10.0, 100.0, parasitic_ratio, sum_ratio, sampling_cap)
 
 
 # whole parameter set
@@ -232,6 +251,33 @@ def test_parameters_from_the_fixture_cases():
                            ("sum_ratio", "parasitic_ratio", "gain_mid_db", "gain_neg_db", "gain_pos_db",
                             "swing_v", "transfer_0", "transfer_1", "transfer_2", "transfer_3", "level_1",
                              "level_2", "level_step", "offset_v", "noise_v")}
+
+
+def test_later_stages_take_their_own_ota_noise():
+    print("integrators 2 to 4 from the int23_noise case at 105 C, in-band parts after their shaping")
+    result = model_params.model_parameters(records_from_cases(), NETLIST, 105.0)
+    k_t = 1.380649e-23 * 378.15
+    # INT2: 0.5 pF, 55.40 uV shaped in band and 478.39 uV above it, through 1/(1.75 + Cp/Ci)
+    feedback = 1 / (1.75 + result["int2_parasitic_ratio"])
+    expected = math.sqrt(4 * k_t / 0.5e-12 + (feedback * 478.3903e-6) ** 2 + 32 * (feedback * 55.39603e-6) ** 2)
+    assert result["int2_noise_v"] == pytest.approx(expected, rel=1e-6)
+    # INT3 and INT4 share OTA3 but not their noise: 92.26 and 62.39 uV shaped in band
+    feedback = 1 / (2.625 + result["int3_parasitic_ratio"])
+    expected = math.sqrt(4 * k_t / 0.4e-12 + (feedback * 749.4919e-6) ** 2 + 32 * (feedback * 92.26332e-6) ** 2)
+    assert result["int3_noise_v"] == pytest.approx(expected, rel=1e-6)
+    feedback = 1 / (1.75 + result["int4_parasitic_ratio"])
+    expected = math.sqrt(4 * k_t / 0.2e-12 + (feedback * 632.0496e-6) ** 2 + 32 * (feedback * 62.38687e-6) ** 2)
+    assert result["int4_noise_v"] == pytest.approx(expected, rel=1e-6)
+    # each is above its kT/C alone
+    for n, capacitance in ((2, 0.5e-12), (3, 0.4e-12), (4, 0.2e-12)):
+        assert result[f"int{n}_noise_v"] > 1.2 * math.sqrt(4 * k_t / capacitance)
+
+
+def test_parameters_fail_without_a_later_stage_figure():
+    for name in ("noise3_wide_uv", "noise4_shaped_uv"):
+        records = [record for record in records_from_cases() if record["figure"] != name]
+        with pytest.raises(model_params.ModelParamsError, match=f"int23_noise.{name}"):
+            model_params.model_parameters(records, NETLIST, 27.0)
 
 
 def test_parameters_fail_without_a_figure():
