@@ -222,3 +222,28 @@ What is left does not come from the fold nodes. Every transfer phase starts with
 Noise of integrators 2 to 4
 ---------------------------
 The model gave integrators 2 to 4 only kT/C of their first sampling capacitor. int23_noise now runs .noise on INT2 with OTA2 and on INT3 and INT4 with OTA3 in the transfer phase, each loaded as in the modulator, and the model refers each OTA's output noise to its input through its own feedback factor, as it does for the first integrator. The in-band part is mostly 1/f. Counted as white, as for the first integrator, it took the calibrated SNDR at ss_hot from 72.48 dB (kT/C alone) to 71.67 dB, although the loop and the cancellation filter shape the noise of INT2, INT3 and INT4 by (f/fb)^2, ^4 and ^6 near the band, and those weights leave little of a 1/f spectrum. The deck now also prints the white in-band noise whose power after that weighting equals the weighted power of the spectrum, for example 55.4 uV against 92.3 uV for INT2 at ss_hot, and the model takes that figure. The calibrated SNDR is then 72.00 dB at ss_hot and 71.57 dB at fs_hot, against 72.48 and 72.13 dB with kT/C alone (signoff sim of model, schematic OTA2 and OTA3, extracted OTA1). OTA2 and OTA3 as they stood before their sinks carried the whole tail give 72.00 and 71.79 dB with the same parameters otherwise (the model with the int23_noise figures of the old netlists, run by hand), so the resize costs about 0.2 dB at fs_hot. These are estimates from .noise of a clocked circuit.
+
+Noise of the charge trapped on Cs
+---------------------------------
+The first noise conversion added a whole 4kT/Cs to OTA1's output noise referred by the feedback factor. The output noise in phase 2 already holds the phase-2 switches, so those were counted twice, and the 188 fF between vgn and outp of the extraction, which lies across Ci, was counted as grounded Cp. int1_noise now reads .noise of the voltage across each Cs, whose charge is what phase 2 leaves behind, and the model adds 2kT/Cs for the sampling of phase 1 alone. The switches and the OTA then count once each, each through its own path, with no feedback factor to choose. Cp for the finite-gain leak counts the virtual ground's capacitance to supplies, references, inputs, clocks and the Cs bottom plates, and twice that to the other virtual ground. On the old OTA1 at tt the thermal term read 74.5 dB this way, against 73.9 dB before (scratch .noise runs of 23 December 2026 on the schematic cells).
+
+First OTA for noise
+-------------------
+In the old OTA1 the folding sinks gave 94 % of the in-band noise, almost all 1/f, and 61 % of the noise above the band, because 140 uA sinks at gm/ID 16 sat beside a pair at gm/ID 10 and 100 uA. The sinks are now L = 3 fingers of W = 12.9, which carry the 10 uA of the L = 1 vbn unit at its gate voltage with 5.5 times its gate area, and the pair runs 150 uA a side at gm/ID 15 (W = 1000, L = 1). Four designs were recorded on the way, each from .noise of the schematic first integrator at tt (scratch runs of 23 December 2026, thermal term by the trapped-charge conversion):
+
+* Long sinks at 240 uA beside a 400 uA tail reached 78.05 dB, but a full-scale step drove the whole tail into one folding node, which rose to 1.42 V and collapsed its cascode, and the extracted integrator then settled to 0.146 % at ss_cold with a common-mode kick of 175 mV.
+* Sinks equal to a 300 uA tail removed the collapse and settled to 0.007 % at fs_hot, but read 77.24 dB, and the 150 uA cascodes left 53.8 dB of gain and a PMOS cascode margin of 0.049 V at fs_hot.
+* Load capacitors of 2 to 2.6 pF a side to ground took the second design to 78.1 to 78.2 dB, but its settling at fs_hot rose to 0.067 to 0.154 %. A differential capacitor between the outputs gave less noise for its size and 0.186 % settling.
+* The design kept sinks 270 uA a side, nine tenths of the tail, so the folding node rises only to about 0.8 V in a full-scale step, with 1 pF a side to ground and the L = 3 sinks. Its thermal term from the extracted cells reads 78.47 dB at tt and 77.71 dB at fs_hot (the model bench of commit f621fa7), and the extracted integrator settles to 0.040 % at worst (signoff run of signoff/int1.toml). The power of the modulator at tt rose from 1.25 to 1.95 mW.
+
+Common-mode start-up with long sinks
+------------------------------------
+With half the sinks on the common-mode control at L = 2, the control gates loaded the switched-capacitor loop with 2 pF a side, and the output common mode of OTA1 was still 70 mV high 40 cycles after the start (int1_step at tt, scratch run). A long sink of the unit's W/L also carries a few percent more or less than the L = 1 unit at the same gate voltage, and the first tries, with W/L kept at 7, started the common mode at 1.2 to 1.5 V. The sinks are now sized for the unit's current at its gate voltage (W = 12.9 at L = 3, found from the common-mode balance), only 7 of the 27 fingers a side sit on the control, and the common-mode Cs is 50 fF, so that each cycle moves Cc a fifth of the way. The modulator then starts in 37 cycles at tt. The cm_steps bench, which starts from its operating point with eight warm-up cycles, still sees OTA1's common mode settling in its judged cycles.
+
+Band-aids tried away
+--------------------
+Without the 2 pF on each bias line, the extracted first integrator settled to 0.015, 0.026 and 0.027 % at tt, ss_cold and fs_hot against 0.011, 0.016 and 0.014 % with it, and its thermal term moved by 0.05 dB (scratch runs of 23 December 2026). The capacitors stay for OTAs 2 and 3, whose common-mode kicks grow without them. The start-up row now reads the raw common mode instead of a 10 ns average: at tt both gave 37 cycles (the modulator bench of commit f621fa7), so the average is dropped. Cc of OTA1 stays at 200 fF; a run at 150 fF was not made.
+
+Cascode margin of the first OTA at fs_hot
+-----------------------------------------
+Finger copies in ota1_dc read the vdsat of each OTA1 current source and cascode at its own voltages; the bias replicas stood in for them before, and an L = 3 sink's vdsat is 12 to 25 mV above the L = 1 unit's. The NMOS cascodes are 1.8 times the vbnc replica's width per microampere, which lifts the folding nodes so that the sinks keep 0.105 V at ff_cold and the cascodes 0.061 V at ss_hot. The PMOS cascodes keep 0.046 V at the +0.36 V swing end at fs_hot, below the 0.05 V rule, while the load sources keep 0.106 V at ss_cold. A wider triode device in the bias generator moves the two together (0.062 and 0.092 V with W = 4.6 instead of 4), because the sources' drain voltage tracks the corners apart from their vdsat, and the bias cell is shared by every OTA. The row stays open.

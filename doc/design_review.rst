@@ -195,3 +195,88 @@ Review of the revised plan
      - Minor
      - The model takes the measured ratio in place of b(A).
      - The model's integrator takes transfer_1 from the step benches and the leak alone from A. The forced 36 dB run rescales the ratio by the finite-gain factors.
+
+Review of the drawn first integrator, the model and the logic
+-------------------------------------------------------------
+
+The drawn first integrator, the model and its benches, and the logic, flow and documents were read after a whole CI run of commit e98ffa0, and single runs were made of OTA1's .noise with a per-device summary, of the model with changed parameters and of an independent SNDR script on the model's bits. Findings D1 to D14 came with a failing case each. D5, D6 and D12 to D14 belong to the next round of work, with the drawn bias, clock and switch cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The 72 dB row held by 0.25 dB, set by the first integrator's noise (thermal term 72.9 dB at fs_hot); the four folding sinks gave 94 % of the in-band and 63 % of the wideband noise.
+     - Blocker for margin
+     - OTA1 resized for noise: long sinks at nine tenths of the tail, a wider pair at 150 uA a side, 1 pF of load a side.
+     - int1_noise in the model bench at five corners and the rows noise_typical (78 dB at tt), noise_floor (76 dB) and sndr_margin (74 dB); the design notes give the four designs tried.
+   * - D2
+     - The noise conversion counted the phase-2 switches twice and the capacitance across Ci as grounded Cp.
+     - Minor
+     - .noise of the voltage across Cs, 2kT/Cs for phase 1 alone; Cp from capacitance to fixed nets only.
+     - int1_noise and tools/model_params.py, with tests of both in tests/test_model_params.py.
+   * - D3
+     - Sinks below the tail current let the folding node of the side that takes the whole tail collapse on a large step, kicking the common mode by 44 to 60 mV.
+     - Major
+     - OTA1 sinks at nine tenths of the tail, OTA2 and OTA3 at the whole tail; start-up judged on the raw common mode.
+     - cm_steps and its four rows, which stay open (signoff/pending); the startup row on the raw waveform.
+   * - D4
+     - The swing-end gain depended on two triode bias devices, and only the current sources' margin was held.
+     - Major
+     - A row on every OTA1 cascode, with vdsat from a copy of one finger of each device at its own voltages; the crossings rerun.
+     - ota1_dc (ota1_cascode_margin, open at fs_hot) and the crossing table.
+   * - D5
+     - The drawn pair has no end dummies, the sinks are not common-centroid, and Ci of both sides is not interleaved.
+     - Major
+     - Next round, with the drawn bias, clock and switch cells.
+     - Not covered yet.
+   * - D6
+     - The comparator bench drives an ideal source, not INT2 with INT3's sampling network.
+     - Minor
+     - Next round.
+     - Not covered yet.
+   * - D7
+     - INT1's level-dependent transfer never reached the model, and transfers were read after stretched phases.
+     - Major
+     - Transfers fitted on ordinary 100 ns cycles at several start levels with a constant term; a long noiseless transistor sine run.
+     - int1_step and int_steps with the cycle fit; ``make sine``, recorded in doc/sine_check.rst.
+   * - D8
+     - The replay row scored the step error itself, and the leak fitted from the transistors had no constant term.
+     - Major
+     - The model's replay residual held at half that of the ideal equations; leak and gain fitted with a constant and held against the model's replay.
+     - The modulator bench (replay_ratio, leak_gain_agreement).
+   * - D9
+     - At ss_cold the search picked k = 1 where the noiseless search finds 0, and the noiseless loss was not held.
+     - Major
+     - The search scores third differences; the noiseless loss is a row.
+     - The model bench (calibration_loss_noiseless), which holds at the bench's noise seed; the design notes give the scatter over seeds.
+   * - D10
+     - The plan's R4 case, 36 dB first OTA with the others at 45 dB, read 71.91 dB and was recorded nowhere.
+     - Major
+     - A listed case of the model bench.
+     - model.sndr_r4_db at every corner.
+   * - D11
+     - OTAs 2 and 3 added no noise in the model.
+     - Minor
+     - .noise of each, referred through its stage.
+     - int23_noise in the model bench.
+   * - D12
+     - The logic bench's search checks cannot tell a search stuck at 0.
+     - Major
+     - Next round.
+     - Not covered yet.
+   * - D13
+     - The routed logic's slow Liberty is 100 C and 1.60 V, and one path's margin was not stated.
+     - Minor
+     - Next round.
+     - Not covered yet.
+   * - D14
+     - The README and datasheet quoted an older commit, and the datasheet missed several facts of the logic.
+     - Major
+     - Tables regenerated from one named CI run; next round for the datasheet's logic text.
+     - The README's results name their run; the datasheet text is not covered yet.

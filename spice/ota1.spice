@@ -7,8 +7,8 @@ xmtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=405 L=0.5 nf=30 ad=58.72 as=62
 * gm/ID 15 at L 1: 150 uA each, gm 2.2 mS, so that the sinks' noise is referred
 * through a large gm; L 1 raises the folding-node resistance that sets the gain at
 * the swing ends; bulk on the tail for headroom at ss_cold
-xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt W=1000 L=1 nf=76 ad=145 as=148.8 pd=1022 ps=1049
-xmin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt W=1000 L=1 nf=76 ad=145 as=148.8 pd=1022 ps=1049
+xmin1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt W=1000 L=1 nf=1 ad=145 as=148.8 pd=1022 ps=1049
+xmin2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt W=1000 L=1 nf=1 ad=145 as=148.8 pd=1022 ps=1049
 
 * folding sinks, part on vbn and part on the common-mode control
 * 270 uA a side, nine tenths of the tail, in L 3 fingers of W 12.9, which carry the
@@ -26,12 +26,12 @@ xmcmn foldn cmfb vss vss sky130_fd_pr__nfet_01v8 W=90.3 L=3 nf=7 ad=14.96 as=14.
 * cascodes
 * gm/ID 20 at L 0.5: 120 uA, low vdsat so the cascode stays saturated at the 0.44 V output;
 * W 1.8 times the vbnc replica's width per uA lifts the folding nodes 20 mV for the long sinks
-xmcasnp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=237.6 L=0.5 nf=13 ad=37.1 as=37.1 pd=259.9 ps=259.9
-xmcasnn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 W=237.6 L=0.5 nf=13 ad=37.1 as=37.1 pd=259.9 ps=259.9
+xmcasnp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 W=237.6 L=0.5 nf=1 ad=37.1 as=37.1 pd=259.9 ps=259.9
+xmcasnn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 W=237.6 L=0.5 nf=1 ad=37.1 as=37.1 pd=259.9 ps=259.9
 * lvt keeps vbpc well above ground at ss_cold; L 1 for output resistance, 120 uA at
 * the vbpc replica's 0.12 uA/um for a low vdsat at the 1.16 V output
-xmcaspp outp vbpc srcp vdd sky130_fd_pr__pfet_01v8_lvt W=996 L=1 nf=74 ad=144.4 as=148.3 pd=1017 ps=1045
-xmcaspn outn vbpc srcn vdd sky130_fd_pr__pfet_01v8_lvt W=996 L=1 nf=74 ad=144.4 as=148.3 pd=1017 ps=1045
+xmcaspp outp vbpc srcp vdd sky130_fd_pr__pfet_01v8_lvt W=996 L=1 nf=1 ad=144.4 as=148.3 pd=1017 ps=1045
+xmcaspn outn vbpc srcn vdd sky130_fd_pr__pfet_01v8_lvt W=996 L=1 nf=1 ad=144.4 as=148.3 pd=1017 ps=1045
 * 120 uA: 12 fingers of the vbp unit, vdsat 0.11 V for the 1.16 V output at 1.62 V
 xmsrcp srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=162 L=0.5 nf=12 ad=23.49 as=27.4 pd=165.5 ps=193.1
 xmsrcn srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=162 L=0.5 nf=12 ad=23.49 as=27.4 pd=165.5 ps=193.1

@@ -134,19 +134,21 @@ def drawn_fets(monkeypatch):
     return [one for row in rows for one in row]
 
 
-def test_ota1_has_few_wide_fingers_and_unit_mirrors(monkeypatch):
+def test_ota1_fingers_fill_the_tap_reach_and_units_mirror(monkeypatch):
     devices = int1.read_devices(ROOT / "spice" / "ota1.spice", "ota1")
     drawn = drawn_fets(monkeypatch)
     print(f"ota1: {sum(len(one.gates) for one in drawn)} fingers in {len(drawn)} diffusions")
 
     # cascodes and input pair
+    tallest = int1.TAP_REACH - int1.TAP_MIDDLE
     cascodes = [one for one in drawn if set(one.gates) == {"vbpc"}]
     assert len(cascodes) == 2
     for one in cascodes:
-        assert len(one.gates) <= 8
+        assert 0.9 * tallest <= one.wf <= tallest
         assert len(one.gates) * one.wf == pytest.approx(devices["xmcaspp"][2]["w"], rel=0.001)
     (pair,) = [one for one in drawn if "inp" in one.gates]
-    assert 4 <= pair.gates.count("inp") == pair.gates.count("inn") <= 8
+    assert 0.9 * tallest <= pair.wf <= tallest
+    assert pair.gates.count("inp") == pair.gates.count("inn")
     assert centre(pair.gates, "inp") == centre(pair.gates, "inn")
     assert pair.gates.count("inp") * pair.wf == pytest.approx(devices["xmin1"][2]["w"], rel=0.001)
 

@@ -101,24 +101,15 @@ def test_startup_sees_an_excursion_inside_phase_1():
     assert post.startup_cycles(time, [trace], PERIOD) == 30
 
 
-def test_startup_ignores_a_short_kick_but_not_a_held_one():
-    # a 2 ns kick of 80 mV at every cycle start averages to 16 mV over 10 ns
+def test_startup_counts_a_short_kick():
+    # a 2 ns kick of 80 mV at every cycle start until 3 us, then 30 mV kicks inside the band
     time = np.arange(0, 5e-6, 0.5e-9)
     phase = np.mod(time, PERIOD)
-    kicked = np.where((phase > 50e-9) & (phase < 52e-9), post.VCM - 0.08, post.VCM)
-    assert post.startup_cycles(time, [kicked], PERIOD) == 1
-    # the same kick held for 12 ns averages past the band in every cycle, the last one too
-    held = np.where((phase > 50e-9) & (phase < 62e-9), post.VCM - 0.08, post.VCM)
-    assert post.startup_cycles(time, [held], PERIOD) == 50
-
-
-def test_moving_average_known_answer():
-    time = np.arange(0, 100e-9, 1e-9)
-    ramp = time * 1e9
-    average = post.moving_average(time, ramp, 10e-9)
-    # the average of a ramp over the last 10 ns lags it by 5 ns
-    assert average[50] == pytest.approx(45.0)
-    assert average[5] == pytest.approx(2.5)
+    depth = np.where(time < 3e-6, 0.08, 0.03)
+    kicked = np.where((phase > 50e-9) & (phase < 52e-9), post.VCM - depth, post.VCM)
+    assert post.startup_cycles(time, [kicked], PERIOD) == 30
+    # the same kicks upward read alike
+    assert post.startup_cycles(time, [2 * post.VCM - kicked], PERIOD) == 30
 
 
 def test_startup_fails_when_never_settled():

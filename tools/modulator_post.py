@@ -9,7 +9,6 @@ import numpy as np
 VREF = 0.6
 VCM = 0.8
 CM_BAND = 0.05
-CM_AVERAGE = 10e-9
 DFAST_FULL_SCALE = 10**6 * 32**3
 CHECK_FIRST, CHECK_LAST = 100, 200
 BIT_DEADBAND = 0.01
@@ -83,28 +82,11 @@ def sample(time, values, instants):
     return np.interp(instants, time, values)
 
 
-def moving_average(time, values, window):
-    """Average of each waveform over the window that ends at each time point."""
-    values = np.asarray(values, dtype=float)
-    integral = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
-    start = np.maximum(time - window, time[0])
-    span = time - start
-    average = values.copy()
-    inside = span > 0
-    average[inside] = (integral[inside] - np.interp(start[inside], time, integral)) / span[inside]
-    return average
-
-
-def startup_cycles(time, cm_traces, period, target=VCM, band=CM_BAND, window=CM_AVERAGE):
-    """Cycles from time zero until every common-mode waveform stays within the band to the end.
-
-    Each waveform is averaged over a 10 ns window at every time point, so that an
-    excursion inside a phase counts while the kick of a few nanoseconds that each
-    transfer gives the output common mode does not.
-    """
+def startup_cycles(time, cm_traces, period, target=VCM, band=CM_BAND):
+    """Cycles from time zero until every raw common-mode waveform stays within the band to the end."""
     outside = np.zeros_like(time, dtype=bool)
     for trace in cm_traces:
-        outside |= np.abs(moving_average(time, trace, window) - target) > band
+        outside |= np.abs(np.asarray(trace, dtype=float) - target) > band
     if outside[-1]:
         raise BenchError("a common mode is outside its band at the end of the run")
     index = np.flatnonzero(outside)
