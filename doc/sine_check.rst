@@ -49,13 +49,13 @@ Each run is recorded here with its commit, corner and verdict, failures included
      - Transistor SNDR, best k, HD3
      - Model SNDR at that k, best k, HD3
      - Verdict
-   * - (to be run)
+   * - make sine on commit f621fa7, started 23 December 2026
      - tt
-     -
-     -
-     -
-   * - (to be run)
+     - not finished
+     - not finished
+     - not judged: the run was still in its transistor record when this file was written
+   * - make sine on commit f621fa7, started 23 December 2026
      - ss_hot
-     -
-     -
-     -
+     - not finished
+     - not finished
+     - not judged: as at tt

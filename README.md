@@ -16,36 +16,27 @@ scree-cascade is a fourth-order 2-2 cascade switched-capacitor sigma-delta modul
 
 ## Results
 
-The figures below come from one CI run of `.ci/run` on a clean clone of commit db37100, on 23 December 2026 (ngspice 45, the kit's combined models, one thread a run). ota1 and int1_sc, the drawn first integrator, were simulated from their capacitance-only extraction, and every other cell from its hand-written SPICE with junction areas and estimated wire loads. "Model" means the real-number model of `model/`, with its parameters from block benches that the same bench ran at the same corner (extracted first integrator). The value is the worst over the corners the row names (tt, ss_hot, ss_cold, fs_hot, ff_cold), and the corner column gives where it fell. The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives the ports, the power-up sequence and every row at every corner, with the main plots.
+The first OTA was resized for noise in this revision, and OTAs 2 and 3 now sink their whole tail. The figures below come from single signoff sim runs of commit f621fa7 on 23 December 2026 (ngspice 45, the kit's combined models, one thread a run), named with each figure. ota1 and int1_sc, the drawn first integrator, were simulated from their capacitance-only extraction, and every other cell from its hand-written SPICE with junction areas and estimated wire loads. "Model" means the real-number model of `model/`, with its parameters from block benches that the same bench ran at the same corner. A whole CI run of commit 0dd033b on a clean clone had not finished when this file was written, so its figures, the corners not listed here and the times of the benches are not recorded yet; the tables of the datasheet still give the earlier run of commit db37100.
 
-| Figure | Limit | Value | Worst corner | Source |
+| Figure | Limit | Value | Corner | Source, run |
 |---|---|---|---|---|
-| Calibrated SNDR, -6 dBFS tone, 156.25 kHz | at least 72 dB | 72.25 dB (72.25 to 74.28) | fs_hot | model |
-| Calibrated SNDR at typical (stretch) | 76 dB | 73.10 dB, missed | tt | model |
-| Calibrated SNDR with the first OTA forced to 36 dB | at least 72 dB at ss_hot | 72.22 dB | ss_hot | model |
-| Share of 40 mismatch samples with calibrated SNDR of 70 dB or more | at least 0.95 | 1 (40 of 40, 72.24 to 73.39 dB) | ss_hot | model, block benches of each sample |
-| Cycles from reset release to cal_done | at most 65,535 | 61,602 | every corner | model and logic |
-| Calibrated SNDR below that of the best code of a noiseless search | at most 0.5 dB | 0.07 dB | ss_cold | model and logic |
-| OTA1 DC gain over +-0.72 V differential | at least 50 dB | 54.66 dB | fs_hot | extracted |
-| OTA1 phase margin, integration-phase load | at least 55 deg | 81.9 deg | ff_cold | extracted |
-| First integrator settling, 40 ns after a full-scale step | at most 0.1 % | 0.087 % | fs_hot | extracted |
-| Least loop phase margin of OTAs 2 to 4 | at least 55 deg | 88.1 deg | ff_cold | schematic |
-| Least common-mode loop phase margin of OTAs 1 to 4 | at least 45 deg | 87.2 deg | ff_cold | extracted OTA1, schematic OTAs 2 to 4 |
-| Cycle-200 sinc3 word against a +0.5 FS DC input | at most 1 % FS | 0.220 % FS | ff_cold | transistors, extracted first integrator |
-| Cycle-200 sinc3 word against -0.5 and +0.5 FS at tt | at most 1 % FS | 0.177 % FS | tt, +0.5 FS | transistors, extracted first integrator |
-| Model against transistors, cycle-200 sinc3 word | at most 1 % FS | 0.195 % FS | ss_cold | model and transistors |
-| Start-up, cycles until every OTA output common mode stays within 50 mV | at most 64 | 36 | ss_cold | transistors, extracted first integrator |
-| Power of modulator, clock generator and bias | at most 2.6 mW at tt | 1.252 mW | tt | transistors, extracted first integrator |
-| Failed checks of the logic bench, checks made, unknown outputs after reset | 0, at least 1, 0 | 0, 15, 0 | | logic with the model, Icarus |
-| Routed logic: DRC and antenna violations, setup and hold slack at the slow and fast corners with 5 % derate | 0, at least 0 ns | 0, 33.06 ns, 0.198 ns | | OpenROAD flow on sky130_fd_sc_hd |
+| Calibrated SNDR, -6 dBFS tone, 156.25 kHz | at least 72 dB (74 dB as a project row) | 75.78 dB, 74.89 dB | tt, fs_hot | model, model bench |
+| Calibrated SNDR at typical (stretch) | 76 dB | 75.78 dB, missed | tt | model, model bench |
+| First integrator's thermal term (2kT/Cs and the charge trapped on Cs, from .noise) | at least 78 dB at tt, 76 dB | 78.46 dB, 77.71 dB | tt, fs_hot | model with extracted OTA1, model bench; an estimate |
+| Calibrated SNDR with the first OTA forced to 36 dB | at least 72 dB | 75.00 dB, 74.45 dB | tt, fs_hot | model, model bench |
+| The plan's R4 case (36 dB first OTA, OTAs 2 to 4 at 45 dB) | listed case | 74.56 dB, 73.52 dB | tt, fs_hot | model, model bench |
+| OTA1 DC gain at the swing limits | at least 53 dB (rule) | 54.83 dB | fs_hot | extracted, ota1_dc |
+| OTA1 current-source headroom | at least 0.1 V | 0.105 V | ff_cold | extracted, ota1_dc |
+| OTA1 cascode margin | at least 0.05 V | 0.046 V, open | fs_hot | extracted, ota1_dc |
+| OTA1 phase margin | at least 55 deg | 77.1 deg | ff_cold | extracted, ota1_loop |
+| First integrator settling, 40 ns after a full-scale step | at most 0.1 % | 0.040 % | ss_cold | extracted, signoff run of signoff/int1.toml |
+| Start-up on the raw common mode | at most 64 cycles | 37 | tt | transistors, modulator bench |
+| Power of modulator, clock generator and bias | at most 2.6 mW | 1.954 mW | tt | transistors, modulator bench |
+| Model replay residual against the ideal equations' | at most 0.5 | 0.103 | tt | model and transistors, modulator bench |
 
-The drawn first integrator is also judged in `signoff/int1.toml` (same run): zero DRC errors in KLayout and Magic, an LVS match and a capacitance-only extraction of both cells, and the layout fault caught by LVS. Its settling row reads 0.087 % at fs_hot there too, but stays open, because the bench's bias, clock and switch cells are not drawn and signoff counts such a run as the schematic's.
+The drawn first integrator is clean in DRC (KLayout and Magic) and LVS and is extracted in `signoff/int1.toml` (signoff run of commit 0dd033b in the CI run above). Its settling row stays open there, because the bench's bias, clock and switch cells are not drawn and signoff counts such a run as the schematic's.
 
-The same run holds the plan's design rules and the review cases as rows of the project's own, all met: OTA1 gain rule 54.66 dB (53 dB), current-source headroom 0.105 V, OTA1 hold-phase margin 75.8 deg, OTAs 2 to 4 hold-phase margin 74.8 deg, OTA2 and OTA3 gains 51.1 and 56.7 dB, integrator steps against their difference equations 0.43 % of Vr, the model's equations run one cycle from the transistors' states 0.45 % of Vr (1 %), no decision against the sign of its integrator, 41.7 ns from a bit change to the capturing edge, INT2 to INT4 transfer 0.72 % and settling 0.26 %, non-overlap 2.31 ns, transfer window 44.8 ns, non-overlap plus bottom-plate delays 6.77 ns, switch RC 0.091 of the phase, no wrong comparator decision on +-1 mV and 2.31 ns decision time, and in 40 mismatch samples OTA1 gain of 55.07 dB or more and no wrong comparator decision. The three planted faults (OTA2 cascode bias, a doubled INT2 sampling array, an unsigned register in the k search) each failed their row.
-
-Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The first integrator's thermal term is 72.9 to 75.2 dB over the corners, and it, not quantisation or leakage, sets the SNDR. The margin on the 72 dB row is 0.25 dB at fs_hot, so the noise estimate carries the row; the design notes say where the noise comes from.
-
-In that run the bench times, summed over their runs in seconds of one thread, were: mismatch 7,213 (40 samples), modulator 3,853 (6 runs), flow 1,535 (on two threads, 25.6 minutes wall), model 854 (5), ota_loops 601, int1_step 324, int_steps 243, ota1_dc 193, comparator 127, ota23_dc 69, clkgen 53, logic 43, ota1_loop 23 and tgate 2. The whole run took 52.6 minutes and 242 core-minutes of user time on a machine shared with other runs, over the 30-minute and 200-core-minute targets. The mismatch samples and the modulator bench have since dropped the block benches that their figures barely use, and the flow maps multipliers without the Kogge-Stone adders and routes on four threads; a run after those changes is not recorded in this file.
+Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The design notes give the four first-OTA designs that were tried for it. The common-mode rows of cm_steps, the OTA1 cascode margin at fs_hot and the stretch row are not met, and `signoff/pending` gives each with its figure. The long transistor sine check of the model (`make sine`, see doc/sine_check.rst) was started at tt and ss_hot and had not finished either.
 
 Rows that are not met, and every part not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
