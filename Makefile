@@ -25,9 +25,13 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-# first integrator drawn from its netlists, GDS in build/gds
+# first integrator drawn from its netlists, GDS in build/gds; OTA1's extraction with
+# its parallel fingers merged, which the sign-off simulates, in build/merged
 layout: venv
 	$(PYTHON) layout/int1.py
+	$(SIGNOFF) extract -D ota1_extracted= $(CONFIG) ota1
+	mkdir -p build/merged
+	$(PYTHON) tools/merge_fingers.py build/extracted/ota1.spice build/merged/ota1.spice
 
 # pictures of the drawn cells for doc/img, with the klayout module of PYTHON_EXE
 layout-png: layout

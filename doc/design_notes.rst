@@ -247,3 +247,11 @@ Without the 2 pF on each bias line, the extracted first integrator settled to 0.
 Cascode margin of the first OTA at fs_hot
 -----------------------------------------
 Finger copies in ota1_dc read the vdsat of each OTA1 current source and cascode at its own voltages; the bias replicas stood in for them before, and an L = 3 sink's vdsat is 12 to 25 mV above the L = 1 unit's. The NMOS cascodes are 1.8 times the vbnc replica's width per microampere, which lifts the folding nodes so that the sinks keep 0.105 V at ff_cold and the cascodes 0.061 V at ss_hot. The PMOS cascodes keep 0.046 V at the +0.36 V swing end at fs_hot, below the 0.05 V rule, while the load sources keep 0.106 V at ss_cold. A wider triode device in the bias generator moves the two together (0.062 and 0.092 V with W = 4.6 instead of 4), because the sources' drain voltage tracks the corners apart from their vdsat, and the bias cell is shared by every OTA. The row stays open.
+
+CI time-out of the modulator bench
+----------------------------------
+The CI run of commit 8dc1ae3 failed: every row of the modulator bench gave no value, because the bench at tt had not finished in the 30 minutes that signoff allows a command. Magic's extraction of the first OTA holds 456 transistor fingers against 52 devices in the schematic, one for each finger that the layout script draws, and every bench that holds OTA1 ran about ten times slower than on the schematic: ota1_dc took 370 s and int1_step 571 s at tt, and the transistor modulator run 1708 s on a machine that also held the mismatch samples (command logs of that run). tools/merge_fingers.py now merges the fingers that share model, nets and size into one instance with mult and m, which the kit's models take as parallel devices and whose mismatch they scale by the same total area, and `make layout` writes the merged netlist that the benches read. OTA1 becomes 29 instances. ota1_dc at tt on the merged netlist gave gain_min 61.02957 dB, headroom 0.1179762 V and cascode margin 0.1215578 V, the same digits as on the unmerged extraction, in 31.7 s against 370 s (signoff sim of ota1_dc). The first integrator's capacitors are kept as extracted.
+
+Mismatch samples that diverged
+------------------------------
+The same CI run lost 12 of 40 mismatch runs: at ss_hot, samples 4 and 5 stopped with a non-finite integrator output. In those samples the int_steps sequence drives INT3 and INT4 into saturation, to -1.56 V, and the 13-cycle fit of INT4 then read transfer_1 1.09, transfer_2 -3.2, transfer_3 -7.0 and level_1 +0.135, a leak above 1; the model extrapolated that polynomial beyond the range it was fitted on and ran away (the two samples' parameters reproduced in scratch runs). The cycle fit now leaves out cycles whose start or end lies more than 0.05 V beyond the integrator's swing, and drops its optional terms of highest order first when the cycles left cannot tell them apart; it prints how many cycles it measured and kept. The model holds the state and step inside its polynomial terms within the same range, so a saturated state never extrapolates the fit. Re-modelled from the saved parameters, sample 4 reads 75.49 dB with INT4 fitted on 6 of 13 cycles and INT3 on 10, sample 5 75.72 dB, and sample 1, which had passed, 75.64 dB, all with k = 0 (the model on the parameters of that run's samples, by hand).

@@ -28,7 +28,18 @@ module delaying_integrator
   real volts, gain_db, gain, leak;
   real first_dac, second_dac;
   real step, step_volts, transfer_error, cycle_error;
+  real fit_limit, fit_volts, fit_step_volts;
   real offset_term, noise_term;
+
+  // Margin beyond the swing within which the cycle fit kept its cycles
+  localparam real FIT_MARGIN_V = 0.05;
+
+  // Limit a value to -limit to +limit
+  function automatic real bounded(input real value, input real limit);
+    if (value > limit) return limit;
+    if (value < -limit) return -limit;
+    return value;
+  endfunction
 
   initial state = 0.0;
 
@@ -61,19 +72,25 @@ module delaying_integrator
   assign second_dac = second_bit ? SECOND_DAC_GAIN : -SECOND_DAC_GAIN;
   assign step = INPUT_GAIN * signal - first_dac - second_dac;
   assign step_volts = step * reference;
-  assign transfer_error = step * (settings.transfer_1 - 1.0 + settings.transfer_2 * step_volts
-                                  + settings.transfer_3 * step_volts * step_volts);
+  // Hold the fitted terms at their values at the edge of the cycles they were
+  // fitted on, so that a saturated state never extrapolates the fit
+  assign fit_limit = settings.swing_v + FIT_MARGIN_V;
+  assign fit_volts = bounded(volts, fit_limit);
+  assign fit_step_volts = bounded(step_volts, fit_limit);
+  assign transfer_error = step * (settings.transfer_1 - 1.0 + settings.transfer_2 * fit_step_volts
+                                  + settings.transfer_3 * fit_step_volts * fit_step_volts);
 
   // Add the fitted cycle terms: a constant, the start level and its product with the step
-  assign cycle_error = (settings.transfer_0 + settings.level_1 * volts
-                        + settings.level_2 * volts * volts
-                        + settings.level_step * volts * step_volts) / reference;
+  assign cycle_error = (settings.transfer_0 + settings.level_1 * fit_volts
+                        + settings.level_2 * fit_volts * fit_volts
+                        + settings.level_step * fit_volts * fit_step_volts) / reference;
 
   // Refer the OTA offset and noise to the output
   assign offset_term = settings.sum_ratio * settings.offset_v / reference;
   assign noise_term = settings.sum_ratio * settings.noise_v * noise / reference;
 
-  // Update v = a(v) v + s (t1 + t2 s + t3 s^2) + t0 + l1 v + l2 v^2 + ls v s + offset + noise
+  // Update v = a(v) v + s (t1 + t2 s + t3 s^2) + t0 + l1 v + l2 v^2 + ls v s + offset + noise,
+  // with v and s inside the polynomial terms held within the fitted range
   // The step goes in term by term and its errors after it, so that ideal
   // settings add only exact zeros to the ideal equation.
   always @(posedge clk) begin

@@ -22,6 +22,8 @@ SKIP = 1024
 REFERENCE = 1.1 - 0.5
 
 GAINS = {1: (0.25, 0.25, 0.0), 2: (0.5, 0.25, 0.0), 3: (1.0, 0.375, 0.25), 4: (0.5, 0.0, 0.25)}
+# Margin beyond the swing within which the model holds its fitted polynomial terms
+FIT_MARGIN_V = 0.05
 
 # every term of the integrator equation away from its ideal value
 ROUGH = {
@@ -79,9 +81,13 @@ def expected_next(record, params, stage):
     open_loop = 10 ** (gain_db / 20)
     leak = ((1 + (1 + field("parasitic_ratio")) / open_loop)
             / (1 + (1 + field("sum_ratio") + field("parasitic_ratio")) / open_loop))
-    return (leak * state + step * (field("transfer_1") + field("transfer_2") * step + field("transfer_3") * step**2)
-            + field("transfer_0") + field("level_1") * state + field("level_2") * state**2
-            + field("level_step") * state * step + field("sum_ratio") * field("offset_v"))
+    # The polynomial terms see the state and step held within the fitted range
+    limit = field("swing_v") + FIT_MARGIN_V
+    held, held_step = np.clip(state, -limit, limit), np.clip(step, -limit, limit)
+    return (leak * state
+            + step * (field("transfer_1") + field("transfer_2") * held_step + field("transfer_3") * held_step**2)
+            + field("transfer_0") + field("level_1") * held + field("level_2") * held**2
+            + field("level_step") * held * held_step + field("sum_ratio") * field("offset_v"))
 
 
 @pytest.fixture(scope="module")

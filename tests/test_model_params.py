@@ -142,6 +142,34 @@ def test_cycle_fit_in_both_orders():
     assert forward.values["level_step"] == pytest.approx(0.02, rel=0.1)
 
 
+def test_cycle_fit_leaves_out_saturated_cycles():
+    print("30 cycles of t1 = 0.995 and 6 more stuck near -1.5 V, beyond a swing of 1 V")
+    start, ideal, change, end = cycle_set(transfer_1=0.995)
+    stuck_start = np.array([-1.30, -1.45, -1.52, -1.55, -1.56, 0.5])
+    stuck_end = np.array([-1.45, -1.52, -1.55, -1.56, -1.56, -1.3])
+    stuck_ideal = np.full(6, -0.3)
+    series = (np.concatenate([start, stuck_start]), np.concatenate([ideal, stuck_ideal]),
+              np.concatenate([change, np.zeros(6)]), np.concatenate([end, stuck_end]))
+    fit = model_params.fit_cycles(*series, swing=1.0)
+    print(f"  t1 = {fit.values['transfer_1']:.6f} from {fit.cycles} of {fit.measured} cycles")
+    assert (fit.cycles, fit.measured) == (30, 36)
+    assert fit.values["transfer_1"] == pytest.approx(0.995, abs=1e-4)
+    assert fit.values["level_1"] == pytest.approx(0.0, abs=1e-4)
+    # without the swing the stuck cycles pull the fit far off
+    whole = model_params.fit_cycles(*series)
+    assert abs(whole.values["transfer_1"] - 0.995) > 1e-3 or abs(whole.values["level_1"]) > 1e-3
+
+
+def test_cycle_fit_on_few_cycles_drops_high_orders_first():
+    print("6 cycles for 8 terms: the fit keeps the constant, input change and gain")
+    start, ideal, change, end = (values[:6] for values in cycle_set(transfer_0=2e-4, transfer_1=0.99))
+    fit = model_params.fit_cycles(start, ideal, change, end)
+    assert fit.cycles == 6
+    assert fit.values["transfer_1"] == pytest.approx(0.99, abs=2e-4)
+    assert fit.values["transfer_0"] == pytest.approx(2e-4, abs=3e-5)
+    assert fit.values["level_2"] == 0.0 and "level_2" not in fit.errors
+
+
 @pytest.mark.parametrize("change", ["short", "nan", "few", "alike"])
 def test_cycle_fit_rejects_bad_series(change):
     start, ideal, steps, end = cycle_set()

@@ -128,6 +128,7 @@ def main():
             printed[f"int{n}_fit_{term}_se"] = fit.errors.get(term, 0.0)
         printed[f"int{n}_fit_rms_v"] = fit.rms_v
         printed[f"int{n}_fit_cycles"] = fit.cycles
+        printed[f"int{n}_fit_measured_cycles"] = fit.measured
     for name, value in printed.items():
         print(f"{name} = {value:.6g}", flush=True)
     progress(f"done in {time.monotonic() - started:.0f} s ({source} cells)")

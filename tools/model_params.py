@@ -132,6 +132,8 @@ def device_size(text, cell, instance):
 CYCLE_TERMS = ("transfer_0", "input_change", "level_1", "transfer_1", "transfer_2", "transfer_3", "level_step",
                "level_2")
 KEPT_TERMS = ("transfer_0", "input_change", "transfer_1")
+# a cycle that starts or ends this far beyond its integrator's swing has a saturated OTA
+SWING_MARGIN_V = 0.05
 # the model takes every term but the input change, which a slow input never shows
 MODEL_TERMS = tuple(term for term in CYCLE_TERMS if term != "input_change")
 
@@ -142,38 +144,51 @@ class CycleFit:
     errors: dict
     rms_v: float
     cycles: int
+    measured: int = 0
 
 
 def cycle_basis(start, ideal, change):
     return np.column_stack([np.ones_like(start), change, start, ideal, ideal**2, ideal**3, start * ideal, start**2])
 
 
-def fit_cycles(start, ideal, change, end, leak=None, offset=0.0, significance=2.0):
+def fit_cycles(start, ideal, change, end, leak=None, offset=0.0, significance=2.0, swing=None):
     """Least-squares fit of each cycle's error with a constant term, and the standard errors.
 
     leak, a function of the start level, gives the model's own leak from the OTA
     gain, and offset its own offset term in volts a cycle. Their part of the
     error is taken out first, so that the model does not count them twice.
     Terms other than KEPT_TERMS are dropped one at a time, the weakest first,
-    while their estimate is below significance standard errors.
+    while their estimate is below significance standard errors. With swing, a
+    cycle that starts or ends more than SWING_MARGIN_V beyond it is left out: its
+    OTA is saturated, which the transfer terms do not describe. Where the cycles
+    left cannot tell every term apart, the terms of highest order go first.
     """
     start, ideal, change, end = (np.asarray(values, dtype=float) for values in (start, ideal, change, end))
     if not (start.shape == ideal.shape == change.shape == end.shape) or start.ndim != 1:
         raise ModelParamsError("the cycle fit needs one start, step, input change and end per cycle")
     if not np.all(np.isfinite(np.concatenate([start, ideal, change, end]))):
         raise ModelParamsError("the cycle fit holds a value that is not finite")
+    measured = start.size
+    if swing is not None:
+        inside = (np.abs(start) <= swing + SWING_MARGIN_V) & (np.abs(end) <= swing + SWING_MARGIN_V)
+        start, ideal, change, end = (values[inside] for values in (start, ideal, change, end))
     error = end - start - ideal
     if leak is not None:
         error -= (np.array([leak(level) for level in start]) - 1.0) * start
     error -= offset
     basis = cycle_basis(start, ideal, change)
     kept = list(range(len(CYCLE_TERMS)))
+    essential = [index for index in kept if CYCLE_TERMS[index] in KEPT_TERMS]
     while True:
-        if start.size <= len(kept):
-            raise ModelParamsError(f"the cycle fit has {start.size} cycles for {len(kept)} terms")
+        supported = start.size > len(kept) and np.linalg.matrix_rank(basis[:, kept]) == len(kept)
+        if not supported:
+            optional = [index for index in kept if index not in essential]
+            if not optional:
+                raise ModelParamsError(f"the cycle fit's {start.size} of {measured} cycles within the swing "
+                                       f"do not tell its {len(kept)} kept terms apart")
+            kept.remove(optional[-1])
+            continue
         columns = basis[:, kept]
-        if np.linalg.matrix_rank(columns) < len(kept):
-            raise ModelParamsError("the cycles do not tell the terms of the fit apart")
         coefficients, *_ = np.linalg.lstsq(columns, error, rcond=None)
         residual = error - columns @ coefficients
         variance = float(residual @ residual) / (start.size - len(kept))
@@ -190,7 +205,8 @@ def fit_cycles(start, ideal, change, end, leak=None, offset=0.0, significance=2.
         values[CYCLE_TERMS[index]] = float(value)
         spreads[CYCLE_TERMS[index]] = float(spread)
     values["transfer_1"] += 1.0
-    return CycleFit(values, spreads, math.sqrt(float(residual @ residual) / start.size), int(start.size))
+    return CycleFit(values, spreads, math.sqrt(float(residual @ residual) / start.size), int(start.size),
+                    int(measured))
 
 
 def cycle_series(found, bench, prefix):
@@ -288,7 +304,7 @@ def cycle_fits(records, params):
     """
     found = {(record["bench"], record["figure"]): record["value"] for record in records}
     return {n: fit_cycles(*cycle_series(found, bench, prefix), leak=gain_leak(params, n) if n == 1 else None,
-                          offset=params[f"int{n}_sum_ratio"] * params[f"int{n}_offset_v"])
+                          offset=params[f"int{n}_sum_ratio"] * params[f"int{n}_offset_v"], swing=SWING[n])
             for n, (bench, prefix) in CYCLES.items() if n > 1 or (bench, f"{prefix}_ideal_1_v") in found}
 
 

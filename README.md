@@ -76,4 +76,4 @@ Other targets: `make model` runs the block fixtures and the calibrated model at 
 | `doc/` | The datasheet, the design review table, the design notes, the crossing runs and the pictures |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 
-Sizes come from the gm/ID tables, and the reason for each size is written beside the device. Every net of a schematic cell carries an estimated wire load of 1 fF plus 0.5 fF for each device terminal on it, written by `tools/wireload.py`, which `make build` checks. The drawn cells, ota1 and int1_sc, carry none: they are simulated from their extraction.
+Sizes come from the gm/ID tables, and the reason for each size is written beside the device. Every net of a schematic cell carries an estimated wire load of 1 fF plus 0.5 fF for each device terminal on it, written by `tools/wireload.py`, which `make build` checks. The drawn cells, ota1 and int1_sc, carry none: they are simulated from their extraction, OTA1 with its parallel fingers merged into one instance each by `tools/merge_fingers.py`, which `make layout` runs.
