@@ -117,11 +117,11 @@ sine: build
 		--corner $(CORNER) --at cycles=$(CYCLES) --out build/sine-$(CORNER)-$(CYCLES)
 	cat build/sine-$(CORNER)-$(CYCLES)/spec/sine/*/sine_result.txt
 
-# block benches at the crossing corners, outside CI (about 10 minutes on 8 cores)
+# block benches at the crossing corners, outside CI (about 5 minutes on 8 cores)
 crossings: build
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PYTHON) tools/crossings.py
 
-# logic through the stock OpenROAD flow on 4 threads, routed and timed in build/flow
+# logic through the stock OpenROAD flow on every core, routed and timed in build/flow
 .PHONY: flow
 flow:
 	python3 tools/flow.py --out build/flow

@@ -52,7 +52,7 @@ The passives go against the transistors wherever the locked corners pair them th
 Results
 -------
 
-The run of 23 December 2026 (``make crossings`` on commit eddb01d, 63 bench runs, 3.4 minutes on 8 cores, 22.5 core-minutes) met every row at every crossing corner. ota1 and int1_sc were simulated from their extraction and every other cell from its schematic. The table gives the worst value of each row over the seven corners. The modulator bench does not run here: its 200-cycle run is a whole-circuit test, and it runs at the five locked corners in CI.
+The run of 23 December 2026 (``make crossings`` on commit 86d3035, 63 bench runs, 5.2 minutes on five threads beside one sine run) met every row at every crossing corner but one: the OTA1 cascode margin reads 0.0498 V at ff_lowv_hot against 0.05 V, the same PMOS cascodes at the +0.36 V swing end that miss the row at the locked corner fs_hot (0.046 V). The row stays open in signoff/pending with both figures. ota1 and int1_sc were simulated from their extraction, OTA1 with its fingers merged, and every other cell from its schematic. The table gives the worst value of each row over the seven corners. The modulator bench does not run here: its 200-cycle run is a whole-circuit test, and it runs at the five locked corners in CI.
 
 .. list-table::
    :header-rows: 1
@@ -63,47 +63,51 @@ The run of 23 December 2026 (``make crossings`` on commit eddb01d, 63 bench runs
      - Where
    * - ota1_gain, ota1_gain_rule
      - at least 50 dB, 53 dB
-     - 55.47 dB
+     - 55.87 dB
      - ff_lowv_hot
    * - ota1_headroom
      - at least 0.1 V
      - 0.107 V
      - sf_highv_cold
+   * - ota1_cascode_margin
+     - at least 0.05 V
+     - 0.0498 V, missed
+     - ff_lowv_hot
    * - ota1_phase_margin
      - at least 55 deg
-     - 81.5 deg
+     - 76.7 deg
      - fs_highv_cold
    * - ota1_hold_margin
      - at least 45 deg
-     - 78.6 deg
+     - 76.1 deg
      - fs_highv_cold
    * - int1_settling
      - at most 0.1 %
-     - 0.042 %
-     - sf_highv_cold
+     - 0.027 %
+     - tt_passives_high
    * - loop_phase_margin
      - at least 55 deg
-     - 89.0 deg
+     - 90.4 deg
      - fs_highv_cold
    * - cm_loop_phase_margin
      - at least 45 deg
-     - 87.2 deg
-     - fs_highv_cold
+     - 88.5 deg
+     - sf_highv_cold
    * - hold_margin
      - at least 45 deg
-     - 74.5 deg
+     - 81.8 deg
      - ss_highv_cold
    * - ota2_gain, ota3_gain
      - at least 45 dB
-     - 52.5 dB, 57.7 dB
+     - 49.7 dB, 53.2 dB
      - ff_lowv_hot
    * - int_transfer, int2_transfer
      - at most 1 %, 0.5 %
-     - 0.65 %, 0.35 %
+     - 0.59 %, 0.47 %
      - fs_highv_cold, ff_lowv_hot
    * - int_settling
      - at most 0.5 %
-     - 0.16 %
+     - 0.17 %
      - ff_lowv_hot
    * - clock_nonoverlap, clock_window, clock_budget
      - at least 2 ns, at least 40 ns, at most 9 ns

@@ -255,3 +255,21 @@ The CI run of commit 8dc1ae3 failed: every row of the modulator bench gave no va
 Mismatch samples that diverged
 ------------------------------
 The same CI run lost 12 of 40 mismatch runs: at ss_hot, samples 4 and 5 stopped with a non-finite integrator output. In those samples the int_steps sequence drives INT3 and INT4 into saturation, to -1.56 V, and the 13-cycle fit of INT4 then read transfer_1 1.09, transfer_2 -3.2, transfer_3 -7.0 and level_1 +0.135, a leak above 1; the model extrapolated that polynomial beyond the range it was fitted on and ran away (the two samples' parameters reproduced in scratch runs). The cycle fit now leaves out cycles whose start or end lies more than 0.05 V beyond the integrator's swing, and drops its optional terms of highest order first when the cycles left cannot tell them apart; it prints how many cycles it measured and kept. The model holds the state and step inside its polynomial terms within the same range, so a saturated state never extrapolates the fit. Re-modelled from the saved parameters, sample 4 reads 75.49 dB with INT4 fitted on 6 of 13 cycles and INT3 on 10, sample 5 75.72 dB, and sample 1, which had passed, 75.64 dB, all with k = 0 (the model on the parameters of that run's samples, by hand).
+
+The first cut of that fit raised an error when fewer cycles than terms were left, and the planted fault of the second integrator's sampling array, which doubles g2, then stopped the model bench at ss_hot instead of failing its rows: only 3 of 13 cycles stayed inside the swing, against 3 kept terms (CI run of commit 86d3035, faults check). Where the optional terms are gone and the cycles still cannot carry the rest, the fit now drops the input change too, which the model does not take, and fails only where the constant and transfer_1 cannot be told apart. The patched copy's model bench at ss_hot then read 65.50 dB calibrated SNDR and 66.70 dB with the first OTA at 36 dB, so sndr_gain36 fails as the fault expects (signoff sim of the model bench on a patched copy).
+
+Common mode of OTA1 in cm_steps
+-------------------------------
+cm_steps judges cycles 8 to 17 after eight warm-up cycles, and OTA1's output common mode read 545.2 mV from vcm at ss_cold and 176.6 mV at tt (CI run of commit 86d3035), while the modulator starts within 50 mV in 37 to 40 cycles at every corner. A copy of the deck that holds Ci shorted for 50 more cycles and delays every source by 5 us still read 492.7 mV and 463.3 mV 40 ns into the window at ss_cold, and the common mode at p2 rising lay 65 to 453 mV below vcm over the ten judged cycles (scratch signoff sim of cm_steps at ss_cold, 4.0 minutes). So the start from the bench's operating point is not what holds it away: OTA1's common-mode loop does not hold on steps that end at the 0.72 V swing limit at ss_cold, which the modulator's -6 dBFS record never reaches (its INT1 peaks at 0.40 V). The longer warm-up was not kept, and the four rows stay open.
+
+Noiseless calibration loss at tt
+--------------------------------
+In the CI run of commit 86d3035 the search picked k = 1 at tt where the noiseless record is best at k = 0, a noiseless loss of 1.37 dB against the 0.5 dB project row; it picked the best code at the other four corners. At commit f621fa7 the same seed picked k = 0 there; since then the calibrated SNDR at tt moved from 75.78 to 75.70 dB with the merged OTA1 netlist and the fitted-range hold of the model, and which of the two moved the search was not run apart. A noise-driven search turns a small change of the parameters into another code when the optimum lies near the middle between two codes, 0.40 code from code 0 at tt. As the earlier note on the search's scatter gives, the first integrator's noise sets a scatter of 0.13 to 0.18 code rms, and a pick of the best code at nearly every seed would need about ten times the cycles that the search may take. The noisy loss, which the specification limits, is 0.016 dB at tt in the same run. The row stays open with its figure.
+
+Leak of INT2 in the loop at fs_hot
+----------------------------------
+The leak and gain fit of the modulator bench, run over cycles 100 to 200 with a constant term, gave INT2 a leak of 0.999214 (standard error 4.0e-6) at fs_hot, against 0.999436 (7.8e-6) from the same fit of the model's replay on the transistors' own states, whose leak from the int_steps cycle fit is 0.999492; the difference is 1.108 times the 2e-4 floor of the row (CI run of commit 86d3035). At the other four corners the row reads 0.09 to 0.71. INT2 in the loop takes its input from OTA1, whose common mode moves by up to 87 mV at fs_hot in cm_steps, while int_steps, which the model's INT2 is fitted from, drives it from a source through 1 kohm and 0.5 pF; whether that sets the extra loss is not found yet, and the row stays open. A leak error of 2.2e-4 is a fifth of one code of the pole, so it moves the calibrated SNDR by much less than the row's margin on the model, but the model does not show it.
+
+CI time
+-------
+The CI run of commit 86d3035 took 33.5 minutes on 8 cores and 194 core-minutes. signoff starts the benches in the order of the rows that name them, so the logic's place and route, whose rows come after the model's, the mismatch samples' and the transistor benches', started 11 minutes into the modulator's sign-off and ended 5.6 minutes after every other bench, on four threads. Its global placement took 3.2 minutes among the other benches, almost all of it in routability-driven passes that the 40 % utilisation does not need: without them it took 30 s, and the routed logic kept no violation, 3.69 ns of setup and 0.208 ns of hold slack (tools/flow.py run outside CI). The flow now places without those passes and takes every core, which the router uses once the benches are done, and .ci/run runs the first integrator's sign-off beside the modulator's.

@@ -30,3 +30,8 @@ export PLACE_DENSITY = 0.60
 # Pad each cell by one site, which cut the router's pin access on one thread from 4.5 to 1.2 minutes.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Place without the routability-driven passes: at 40 % utilisation the router
+# still ends with no violation, and global placement took 30 s instead of
+# 3.2 minutes (tools/flow.py run outside CI, against the CI run of commit 86d3035).
+export GPL_ROUTABILITY_DRIVEN = 0

@@ -170,6 +170,17 @@ def test_cycle_fit_on_few_cycles_drops_high_orders_first():
     assert fit.values["level_2"] == 0.0 and "level_2" not in fit.errors
 
 
+def test_cycle_fit_on_three_cycles_drops_the_input_change():
+    print("3 cycles for 8 terms: the fit keeps the constant and the gain alone")
+    start, ideal, change, end = (values[:3] for values in cycle_set(transfer_0=2e-4, transfer_1=0.99))
+    fit = model_params.fit_cycles(start, ideal, change, end)
+    assert fit.cycles == 3
+    assert sorted(fit.errors) == ["transfer_0", "transfer_1"]
+    assert fit.values["transfer_1"] == pytest.approx(0.99, abs=2e-4)
+    assert fit.values["transfer_0"] == pytest.approx(2e-4, abs=3e-5)
+    assert fit.values["input_change"] == 0.0
+
+
 @pytest.mark.parametrize("change", ["short", "nan", "few", "alike"])
 def test_cycle_fit_rejects_bad_series(change):
     start, ideal, steps, end = cycle_set()
@@ -179,7 +190,7 @@ def test_cycle_fit_rejects_bad_series(change):
         end = end.copy()
         end[3] = float("nan")
     elif change == "few":
-        start, ideal, steps, end = (values[:3] for values in (start, ideal, steps, end))
+        start, ideal, steps, end = (values[:2] for values in (start, ideal, steps, end))
     else:
         start = np.zeros_like(start)
         ideal = np.full_like(ideal, 0.3)

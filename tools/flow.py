@@ -201,7 +201,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", type=pathlib.Path,
                         help="run folder; default $SIGNOFF_DIR")
-    parser.add_argument("--cores", type=int, default=4)
+    parser.add_argument("--cores", type=int, default=os.cpu_count() or 2,
+                        help="threads of the flow; default every core, for the router once the benches are done")
     args = parser.parse_args()
 
     # Prepare the run folder

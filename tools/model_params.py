@@ -161,7 +161,9 @@ def fit_cycles(start, ideal, change, end, leak=None, offset=0.0, significance=2.
     while their estimate is below significance standard errors. With swing, a
     cycle that starts or ends more than SWING_MARGIN_V beyond it is left out: its
     OTA is saturated, which the transfer terms do not describe. Where the cycles
-    left cannot tell every term apart, the terms of highest order go first.
+    left cannot tell every term apart, the terms of highest order go first, and
+    then the input change, which the model does not take; the fit fails only
+    where the constant and transfer_1 cannot be told apart.
     """
     start, ideal, change, end = (np.asarray(values, dtype=float) for values in (start, ideal, change, end))
     if not (start.shape == ideal.shape == change.shape == end.shape) or start.ndim != 1:
@@ -183,6 +185,9 @@ def fit_cycles(start, ideal, change, end, leak=None, offset=0.0, significance=2.
         supported = start.size > len(kept) and np.linalg.matrix_rank(basis[:, kept]) == len(kept)
         if not supported:
             optional = [index for index in kept if index not in essential]
+            if not optional and CYCLE_TERMS.index("input_change") in essential:
+                essential.remove(CYCLE_TERMS.index("input_change"))
+                optional = [CYCLE_TERMS.index("input_change")]
             if not optional:
                 raise ModelParamsError(f"the cycle fit's {start.size} of {measured} cycles within the swing "
                                        f"do not tell its {len(kept)} kept terms apart")

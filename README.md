@@ -56,7 +56,7 @@ Run one bench at one corner while designing, for example:
 
     make bench BENCH=ota1_dc CORNER=ss_cold
 
-Other targets: `make model` runs the block fixtures and the calibrated model at one corner (`CORNER=tt` by default, about 3 minutes), `make modulator` runs the 200-cycle transistor modulator at typical with the model beside it (about 10 minutes), `make flow` takes the logic through the stock OpenROAD flow (about 15 minutes on four threads), `make datasheet-plots RUN=...` draws the datasheet's model plots from a `make model` run, `make layout` draws the first integrator into `build/gds`, `make layout-png` renders the pictures in `doc/img` (with the klayout module of `$PYTHON_EXE`), and `make crossings` runs every block bench at the crossing corners and writes `doc/crossings_table.rst` (about 15 minutes on 8 cores, outside CI).
+Other targets: `make model` runs the block fixtures and the calibrated model at one corner (`CORNER=tt` by default, about 3 minutes), `make modulator` runs the 200-cycle transistor modulator at typical with the model beside it (about 10 minutes), `make flow` takes the logic through the stock OpenROAD flow on every core (about 11 minutes on four threads), `make datasheet-plots RUN=...` draws the datasheet's model plots from a `make model` run, `make layout` draws the first integrator into `build/gds`, `make layout-png` renders the pictures in `doc/img` (with the klayout module of `$PYTHON_EXE`), and `make crossings` runs every block bench at the crossing corners and writes `doc/crossings_table.rst` (about 5 minutes on 8 cores, outside CI).
 
 `signoff run signoff/modulator.toml` judges the whole design over the five corners, and `signoff run signoff/int1.toml` judges the drawn first integrator (DRC, LVS, extraction and its settling row). The last line of each run decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`, which CI prints.
 
