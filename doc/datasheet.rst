@@ -157,18 +157,18 @@ The search lets 16 words pass while the modulator and the filters settle, then a
 Performance
 -----------
 
-The table gives every row of the specification and of the project's own design rules at each corner, from the CI run of commit db37100 on 23 December 2026. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C), ss_cold (1.62 V, -40 C), fs_hot (fast NMOS and slow PMOS, 1.62 V, 105 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at ff_cold. The source column says what was simulated. "Model" rows come from the real-number model, whose parameters the same bench took from block benches of the drawn and extracted first integrator and of the schematic cells at that corner. Rows of the modulator bench are 200-cycle transistor runs at +0.5 FS DC (and -0.5 FS at tt), and a cell gives the worst over the conditions or samples at that corner. The logic and flow rows are at no analog corner. sndr_typical is a stretch row that gates nothing, and it is missed.
+The table gives every row of the specification and of the project's own design rules at each corner, from the CI run of commit 8de66f5 on 23 December 2026. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C), ss_cold (1.62 V, -40 C), fs_hot (fast NMOS and slow PMOS, 1.62 V, 105 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at ff_cold. The source column says what was simulated. "Model" rows come from the real-number model, whose parameters the same bench took from block benches of the drawn and extracted first integrator and of the schematic cells at that corner. Rows of the modulator bench are 200-cycle transistor runs at +0.5 FS DC (and -0.5 FS at tt), and a cell gives the worst over the conditions or samples at that corner. The logic and flow rows are at no analog corner. sndr_typical is a stretch row that gates nothing, and it is missed.
 
 .. include:: datasheet_table.rst
 
-The main figures, in words: the calibrated SNDR at -6 dBFS is 72.2 to 74.3 dB over the corners (model), 72.2 dB with the first OTA forced to 36 dB at ss_hot, and 72.2 to 73.4 dB in 40 mismatch samples at ss_hot. Calibration ends at cycle 61,602 and costs at most 0.07 dB against the best code. The modulator, clock generator and bias draw 1.25 mW at tt.
+The main figures, in words: the calibrated SNDR at -6 dBFS is 74.98 to 77.04 dB over the corners (model), 74.62 dB with the first OTA forced to 36 dB at ss_hot, and 74.64 to 75.76 dB in 40 mismatch samples at ss_hot. Calibration ends at cycle 61,602 and costs at most 0.016 dB against the best code on the noisy record; on the noiseless record the code picked at tt loses 1.37 dB, which the project's row does not allow (signoff/pending). The modulator, clock generator and bias draw 1.95 mW at tt (transistors).
 
-Noise is an estimate from .noise, because ngspice has no periodic noise analysis. The first OTA's output noise in the transfer phase is integrated over its whole closed-loop band and taken 1/32 in band, since it is sampled and folds into the Nyquist band, and its in-band part, mostly 1/f, is taken whole. With the switches' 4kT/Cs the thermal term is 72.9 to 75.2 dB, and it sets the SNDR, while quantisation and leakage after calibration lie near 87 dB and HD3 under -95 dBc. The other integrators carry only their own kT/C in the model.
+Noise is an estimate from .noise, because ngspice has no periodic noise analysis. For the first integrator, .noise of the voltage across each sampling capacitor in the transfer phase gives the charge that phase 2 leaves on it, with OTA1 and the phase-2 switches each counted once, and 2kT/Cs adds the sampling of phase 1; OTA1's in-band part, mostly 1/f, is taken whole. This thermal term is 77.71 to 79.66 dB over the corners (78.46 dB at tt), and it sets the SNDR, while HD3 lies under -98 dBc. OTAs 2 and 3 add their own .noise, referred through their stages and weighted by the noise shaping that follows them.
 
 Plots
 -----
 
-The three model plots were drawn by ``make datasheet-plots`` (``tools/datasheet_plots.py``) from the parameters of the model bench at tt in the CI run of commit db37100, and the layout pictures by ``make layout-png`` (``layout/render.py``).
+The three model plots were drawn by ``tools/datasheet_plots.py``, which ``make datasheet-plots`` runs, from the parameters of the model bench at tt in the CI run of commit 8de66f5, and the layout pictures by ``make layout-png`` (``layout/render.py``).
 
 .. figure:: img/spectrum_tt.png
 
@@ -176,7 +176,7 @@ The three model plots were drawn by ``make datasheet-plots`` (``tools/datasheet_
 
 .. figure:: img/sndr_level_tt.png
 
-   SNDR in 156.25 kHz against input level at tt, at the code the search picked (model). The peak is 75.7 dB at -3 dBFS, and the second stage overloads above it.
+   SNDR in 156.25 kHz against input level at tt, at the code the search picked (model). The peak is 77.8 dB at -3 dBFS, and the second stage overloads above it.
 
 .. figure:: img/code_sweep_tt.png
 
@@ -188,9 +188,9 @@ The three model plots were drawn by ``make datasheet-plots`` (``tools/datasheet_
 
 .. figure:: img/ota1_layout.png
 
-   The drawn first OTA (ota1, 52.6 x 146.2 um).
+   The drawn first OTA (ota1, 210.0 x 139.5 um).
 
 Limitations
 -----------
 
-The first integrator is drawn and extracted. The other cells are simulated from their schematics with estimated wire loads. The settling row of the drawn integrator stays open in its own configuration for that reason, although it is met at every corner on the extraction. The 76 dB stretch figure is missed, because OTA1's folding sinks set a thermal term near 74 dB at tt. A 3-bit last-stage quantiser is not built. Every open item is listed with its reason in ``signoff/pending``.
+The first integrator is drawn and extracted. The other cells are simulated from their schematics with estimated wire loads. The settling row of the drawn integrator stays open in its own configuration for that reason, although it is met at every corner on the extraction. The 76 dB stretch figure is missed by 0.3 dB at tt: the first integrator's thermal term is 78.46 dB there, and the noise of integrators 2 to 4 takes the rest. The common-mode rows of cm_steps, the OTA1 cascode margin at fs_hot, the noiseless calibration loss at tt and the INT2 leak agreement at fs_hot are open. A 3-bit last-stage quantiser is not built. Every open item is listed with its reason in ``signoff/pending``.

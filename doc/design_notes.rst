@@ -273,3 +273,7 @@ The leak and gain fit of the modulator bench, run over cycles 100 to 200 with a 
 CI time
 -------
 The CI run of commit 86d3035 took 33.5 minutes on 8 cores and 194 core-minutes. signoff starts the benches in the order of the rows that name them, so the logic's place and route, whose rows come after the model's, the mismatch samples' and the transistor benches', started 11 minutes into the modulator's sign-off and ended 5.6 minutes after every other bench, on four threads. Its global placement took 3.2 minutes among the other benches, almost all of it in routability-driven passes that the 40 % utilisation does not need: without them it took 30 s, and the routed logic kept no violation, 3.69 ns of setup and 0.208 ns of hold slack (tools/flow.py run outside CI). The flow now places without those passes and takes every core, which the router uses once the benches are done, and .ci/run runs the first integrator's sign-off beside the modulator's.
+
+Sine check at tt
+----------------
+The long noiseless sine record (``make sine`` on commit 86d3035) met its rules at ss_hot but not at tt, where the model read 85.59 dB at the transistors' best code against their 90.36 dB. Rerun by hand with one term changed at a time, the model moved most with INT2's leak: lowered by the 8.1e-5 by which INT2 in the 200-cycle transistor run leaks more than the model's replay, it read 89.69 dB. The cause, INT2's extra loss in the loop over int_steps, is the one that leaves leak_gain_agreement open at fs_hot, and it is not yet found; the sine check records the miss with its figures.

@@ -229,7 +229,7 @@ The drawn first integrator, the model and its benches, and the logic, flow and d
      - The swing-end gain depended on two triode bias devices, and only the current sources' margin was held.
      - Major
      - A row on every OTA1 cascode, with vdsat from a copy of one finger of each device at its own voltages; the crossings rerun.
-     - ota1_dc (ota1_cascode_margin, open at fs_hot) and the crossing table.
+     - ota1_dc (ota1_cascode_margin, open at fs_hot, 0.046 V) and the crossing table of commit 86d3035 (0.0498 V at ff_lowv_hot, missed).
    * - D5
      - The drawn pair has no end dummies, the sinks are not common-centroid, and Ci of both sides is not interleaved.
      - Major
@@ -244,17 +244,17 @@ The drawn first integrator, the model and its benches, and the logic, flow and d
      - INT1's level-dependent transfer never reached the model, and transfers were read after stretched phases.
      - Major
      - Transfers fitted on ordinary 100 ns cycles at several start levels with a constant term; a long noiseless transistor sine run.
-     - int1_step and int_steps with the cycle fit; ``make sine``, recorded in doc/sine_check.rst.
+     - int1_step and int_steps with the cycle fit; ``make sine`` on commit 86d3035, recorded in doc/sine_check.rst: met at ss_hot, missed at tt by 2.78 dB beyond the 2 dB rule (signoff/pending).
    * - D8
      - The replay row scored the step error itself, and the leak fitted from the transistors had no constant term.
      - Major
      - The model's replay residual held at half that of the ideal equations; leak and gain fitted with a constant and held against the model's replay.
-     - The modulator bench (replay_ratio, leak_gain_agreement).
+     - The modulator bench (replay_ratio, leak_gain_agreement); leak_gain_agreement is open at fs_hot, 1.108 against 1, on INT2's leak (CI run of commit 86d3035, signoff/pending).
    * - D9
      - At ss_cold the search picked k = 1 where the noiseless search finds 0, and the noiseless loss was not held.
      - Major
      - The search scores third differences; the noiseless loss is a row.
-     - The model bench (calibration_loss_noiseless), which holds at the bench's noise seed; the design notes give the scatter over seeds.
+     - The model bench (calibration_loss_noiseless), open at tt, 1.37 dB against 0.5 dB at the bench's noise seed (CI run of commit 86d3035, signoff/pending); the design notes give the scatter over seeds.
    * - D10
      - The plan's R4 case, 36 dB first OTA with the others at 45 dB, read 71.91 dB and was recorded nowhere.
      - Major

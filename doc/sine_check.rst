@@ -39,7 +39,7 @@ A noiseless 2-2 record scatters by about 1 dB (one standard deviation) with tiny
 Results
 -------
 
-Each run is recorded here with its commit, corner and verdict, failures included.
+Each run is recorded here with its commit, corner and verdict, failures included. Both runs below were made with ``make sine`` on the build of commit 86d3035 (OTA1 from its merged extraction), 2,048 cycles after 256, one thread each, on 23 December 2026; each took about 90 minutes beside other runs.
 
 .. list-table::
    :header-rows: 1
@@ -53,9 +53,24 @@ Each run is recorded here with its commit, corner and verdict, failures included
      - tt
      - not finished
      - not finished
-     - not judged: the run was still in its transistor record when this file was written
+     - not judged: the run was stopped in its transistor record
    * - make sine on commit f621fa7, started 23 December 2026
      - ss_hot
      - not finished
      - not finished
      - not judged: as at tt
+   * - make sine on commit 86d3035
+     - tt
+     - 90.36 dB, k = 0, -99.2 dBc
+     - 85.59 dB, k = 1 (87.42 dB there), -97.7 dBc
+     - missed: the model reads 4.78 dB below the transistors at k = 0; the best code is within one and HD3 is not judged (both under -90 dBc)
+   * - make sine on commit 86d3035
+     - ss_hot
+     - 87.49 dB, k = 0, -93.3 dBc
+     - 85.54 dB, k = 0, -99.3 dBc
+     - met: 1.95 dB below, the same best code, HD3 not judged (both under -90 dBc)
+
+The miss at tt
+--------------
+
+A noiseless record near 88 dB is set by the first stage's quantisation noise that leaks past the cancellation filter, so it follows the poles and gains of INT1 and INT2 to a few parts in 10^5. The model was rerun by hand on the same parameters with one term changed at a time (scratch script around ``tools/sine_bench.py``'s model record and code sweep): INT2's leak lowered by 8.1e-5 gives 89.69 dB at k = 0 and best code 0, 0.7 dB from the transistors, while INT1's gain raised by 1.36e-4 gives 87.44 dB and INT1's leak lowered by 2.6e-5 88.32 dB. 8.1e-5 is the gap between INT2's leak fitted from the 200-cycle transistor run at tt (0.999323) and the same fit of the model's replay (0.999404), and the same gap is 2.2e-4 at fs_hot, where the leak agreement row is open (CI run of commit 8de66f5). So the model's INT2, fitted from int_steps, leaks less than INT2 in the loop. The model is not yet mended for it: int_steps drives INT2 from a source through 1 kohm and 0.5 pF, not from OTA1, and which difference of the two drives sets the extra loss is not found. The case stays listed in ``signoff/pending`` with its figures. At the noise floor of the calibrated record, 75.7 dB at tt, a noiseless part of 85.6 or 90.4 dB takes about 0.5 or 0.15 dB off the SNDR.

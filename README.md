@@ -16,27 +16,31 @@ scree-cascade is a fourth-order 2-2 cascade switched-capacitor sigma-delta modul
 
 ## Results
 
-The first OTA was resized for noise in this revision, and OTAs 2 and 3 now sink their whole tail. The figures below come from single signoff sim runs of commit f621fa7 on 23 December 2026 (ngspice 45, the kit's combined models, one thread a run), named with each figure. ota1 and int1_sc, the drawn first integrator, were simulated from their capacitance-only extraction, and every other cell from its hand-written SPICE with junction areas and estimated wire loads. "Model" means the real-number model of `model/`, with its parameters from block benches that the same bench ran at the same corner. A whole CI run of commit 0dd033b on a clean clone had not finished when this file was written, so its figures, the corners not listed here and the times of the benches are not recorded yet; the tables of the datasheet still give the earlier run of commit db37100.
+The figures below come from the CI run of commit 8de66f5 on a clean clone on 23 December 2026 (ngspice 45, the kit's combined models, one thread a run), which ended SIGNOFF OPEN for both configurations: every row that failed is on the pending list. ota1 and int1_sc, the drawn first integrator, were simulated from their capacitance-only extraction, OTA1 with its parallel fingers merged, and every other cell from its hand-written SPICE with junction areas and estimated wire loads. "Model" means the real-number model of `model/`, with its parameters from block benches that the same bench ran at the same corner. The datasheet gives every row at every corner from the same run.
 
 | Figure | Limit | Value | Corner | Source, run |
 |---|---|---|---|---|
-| Calibrated SNDR, -6 dBFS tone, 156.25 kHz | at least 72 dB (74 dB as a project row) | 75.78 dB, 74.89 dB | tt, fs_hot | model, model bench |
-| Calibrated SNDR at typical (stretch) | 76 dB | 75.78 dB, missed | tt | model, model bench |
+| Calibrated SNDR, -6 dBFS tone, 156.25 kHz | at least 72 dB (74 dB as a project row) | 75.70 dB, 74.98 dB | tt, fs_hot | model, model bench |
+| Calibrated SNDR at typical (stretch) | 76 dB | 75.70 dB, missed | tt | model, model bench |
+| Calibrated SNDR in 40 mismatch samples | at least 70 dB in 95 % | 74.64 to 75.76 dB, all 40 | ss_hot | model and block benches of each sample |
 | First integrator's thermal term (2kT/Cs and the charge trapped on Cs, from .noise) | at least 78 dB at tt, 76 dB | 78.46 dB, 77.71 dB | tt, fs_hot | model with extracted OTA1, model bench; an estimate |
-| Calibrated SNDR with the first OTA forced to 36 dB | at least 72 dB | 75.00 dB, 74.45 dB | tt, fs_hot | model, model bench |
-| The plan's R4 case (36 dB first OTA, OTAs 2 to 4 at 45 dB) | listed case | 74.56 dB, 73.52 dB | tt, fs_hot | model, model bench |
+| Calibrated SNDR with the first OTA forced to 36 dB | at least 72 dB | 74.62 dB | ss_hot | model, model bench |
+| The plan's R4 case (36 dB first OTA, OTAs 2 to 4 at 45 dB) | listed case | 74.44 dB, 73.46 dB | tt, fs_hot | model, model bench |
+| Calibration loss, noisy and noiseless record | at most 0.5 dB | 0.016 dB; 1.37 dB, open | tt | model, model bench |
 | OTA1 DC gain at the swing limits | at least 53 dB (rule) | 54.83 dB | fs_hot | extracted, ota1_dc |
 | OTA1 current-source headroom | at least 0.1 V | 0.105 V | ff_cold | extracted, ota1_dc |
 | OTA1 cascode margin | at least 0.05 V | 0.046 V, open | fs_hot | extracted, ota1_dc |
-| OTA1 phase margin | at least 55 deg | 77.1 deg | ff_cold | extracted, ota1_loop |
-| First integrator settling, 40 ns after a full-scale step | at most 0.1 % | 0.040 % | ss_cold | extracted, signoff run of signoff/int1.toml |
-| Start-up on the raw common mode | at most 64 cycles | 37 | tt | transistors, modulator bench |
-| Power of modulator, clock generator and bias | at most 2.6 mW | 1.954 mW | tt | transistors, modulator bench |
-| Model replay residual against the ideal equations' | at most 0.5 | 0.103 | tt | model and transistors, modulator bench |
+| OTA1 phase margin | at least 55 deg | 76.9 deg | ff_cold | extracted, ota1_loop |
+| First integrator settling, 40 ns after a full-scale step | at most 0.1 % | 0.037 % | ss_cold | extracted OTA1 and int1_sc, int1_step |
+| Start-up on the raw common mode | at most 64 cycles | 40 | ss_cold | transistors, modulator bench |
+| Power of modulator, clock generator and bias | at most 2.6 mW | 1.955 mW | tt | transistors, modulator bench |
+| Model replay residual against the ideal equations' | at most 0.5 | 0.228 | fs_hot | model and transistors, modulator bench |
+| INT1 and INT2 leak and gain, transistors against the model's replay | at most 1 | 1.108, open | fs_hot | model and transistors, modulator bench |
+| Routed logic: violations, setup and hold slack | 0, at least 0 ns | 0, 3.69 ns, 0.208 ns | slow and fast Liberty | OpenROAD flow |
 
-The drawn first integrator is clean in DRC (KLayout and Magic) and LVS and is extracted in `signoff/int1.toml` (signoff run of commit 0dd033b in the CI run above). Its settling row stays open there, because the bench's bias, clock and switch cells are not drawn and signoff counts such a run as the schematic's.
+The drawn first integrator is clean in DRC (KLayout and Magic) and LVS and is extracted in `signoff/int1.toml` (signoff run of the same CI run). Its settling row stays open there, because the bench's bias, clock and switch cells are not drawn and signoff counts such a run as the schematic's.
 
-Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The design notes give the four first-OTA designs that were tried for it. The common-mode rows of cm_steps, the OTA1 cascode margin at fs_hot and the stretch row are not met, and `signoff/pending` gives each with its figure. The long transistor sine check of the model (`make sine`, see doc/sine_check.rst) was started at tt and ss_hot and had not finished either.
+Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The design notes give the four first-OTA designs that were tried for it. The common-mode rows of cm_steps, the OTA1 cascode margin at fs_hot, the noiseless calibration loss at tt, INT2's leak agreement at fs_hot and the stretch row are not met, and `signoff/pending` gives each with its figure. The long transistor sine check of the model is recorded in doc/sine_check.rst.
 
 Rows that are not met, and every part not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
