@@ -157,7 +157,7 @@ The search lets 16 words pass while the modulator and the filters settle, then a
 Performance
 -----------
 
-The table gives every row of the specification and of the project's own design rules at each corner, from the CI run of commit 8de66f5 on 23 December 2026. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C), ss_cold (1.62 V, -40 C), fs_hot (fast NMOS and slow PMOS, 1.62 V, 105 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at ff_cold. The source column says what was simulated. "Model" rows come from the real-number model, whose parameters the same bench took from block benches of the drawn and extracted first integrator and of the schematic cells at that corner. Rows of the modulator bench are 200-cycle transistor runs at +0.5 FS DC (and -0.5 FS at tt), and a cell gives the worst over the conditions or samples at that corner. The logic and flow rows are at no analog corner. sndr_typical is a stretch row that gates nothing, and it is missed.
+The table gives every row of the specification and of the project's own design rules at each corner, from the CI run of commit 100ca7b on 23 December 2026. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C), ss_cold (1.62 V, -40 C), fs_hot (fast NMOS and slow PMOS, 1.62 V, 105 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at ff_cold. The source column says what was simulated. "Model" rows come from the real-number model, whose parameters the same bench took from block benches of the drawn and extracted first integrator and of the schematic cells at that corner. Rows of the modulator bench are 200-cycle transistor runs at +0.5 FS DC (and -0.5 FS at tt), and a cell gives the worst over the conditions or samples at that corner. The logic and flow rows are at no analog corner. sndr_typical is a stretch row that gates nothing, and it is missed.
 
 .. include:: datasheet_table.rst
 
@@ -168,7 +168,7 @@ Noise is an estimate from .noise, because ngspice has no periodic noise analysis
 Plots
 -----
 
-The three model plots were drawn by ``tools/datasheet_plots.py``, which ``make datasheet-plots`` runs, from the parameters of the model bench at tt in the CI run of commit 8de66f5, and the layout pictures by ``make layout-png`` (``layout/render.py``).
+The three model plots were drawn by ``tools/datasheet_plots.py``, which ``make datasheet-plots`` runs, from the parameters of the model bench at tt in the CI run of commit 100ca7b, and the layout pictures by ``make layout-png`` (``layout/render.py``).
 
 .. figure:: img/spectrum_tt.png
 
