@@ -52,11 +52,12 @@ def test_merged_junctions_keep_their_total():
     assert total_as == pytest.approx(2 + 3 + 1)
 
 
-@pytest.mark.parametrize("fault", ["garbled", "multiplied", "no_ends", "no_device"])
+@pytest.mark.parametrize("fault", ["garbled", "multiplied", "no_ends", "no_device", "unknown_parameter"])
 def test_bad_netlist_fails(fault):
     text = {
         "garbled": NETLIST.replace("ad=1 pd=4 as=2", "ad=x pd=4 as=2"),
         "multiplied": NETLIST.replace("w=5 l=1", "w=5 l=1 m=2"),
+        "unknown_parameter": NETLIST.replace("w=5 l=1", "w=5 l=1 sa=0.3"),
         "no_ends": NETLIST.replace(".ends cell\n", ""),
         "no_device": "\n".join(line for line in NETLIST.splitlines() if "fet" not in line),
     }[fault]

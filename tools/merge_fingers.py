@@ -18,8 +18,12 @@ import re
 import sys
 from collections import OrderedDict
 
+from params import logical_lines
+
 MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 GEOMETRY = ("ad", "as", "pd", "ps")
+# the parameters that a merged instance carries again; any other would be lost
+KNOWN = ("w", "l", "nf") + GEOMETRY
 
 
 class MergeError(Exception):
@@ -28,17 +32,6 @@ class MergeError(Exception):
 
 def progress(text):
     print(f"merge_fingers: {text}", file=sys.stderr, flush=True)
-
-
-def logical_lines(text):
-    """Lines with their '+' continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
 
 
 def parse_device(line):
@@ -58,6 +51,9 @@ def parse_device(line):
             parameters[key.lower()] = float(value)
         except ValueError:
             raise MergeError(f"parameter {key} is not a number in: {line}")
+    unknown = [key for key in parameters if key not in KNOWN]
+    if unknown:
+        raise MergeError(f"parameter {', '.join(unknown)} would be lost in merging: {line}")
     for key in ("w", "l"):
         if key not in parameters:
             raise MergeError(f"no {key} in: {line}")

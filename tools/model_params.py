@@ -134,6 +134,9 @@ CYCLE_TERMS = ("transfer_0", "input_change", "level_1", "transfer_1", "transfer_
 KEPT_TERMS = ("transfer_0", "input_change", "transfer_1")
 # a cycle that starts or ends this far beyond its integrator's swing has a saturated OTA
 SWING_MARGIN_V = 0.05
+# the order in which terms go where the cycles cannot carry them all: the optional
+# terms, highest order first, then the input change, which the model does not take
+SHED_ORDER = tuple(reversed([term for term in CYCLE_TERMS if term not in KEPT_TERMS])) + ("input_change",)
 # the model takes every term but the input change, which a slow input never shows
 MODEL_TERMS = tuple(term for term in CYCLE_TERMS if term != "input_change")
 
@@ -180,18 +183,14 @@ def fit_cycles(start, ideal, change, end, leak=None, offset=0.0, significance=2.
     error -= offset
     basis = cycle_basis(start, ideal, change)
     kept = list(range(len(CYCLE_TERMS)))
-    essential = [index for index in kept if CYCLE_TERMS[index] in KEPT_TERMS]
     while True:
         supported = start.size > len(kept) and np.linalg.matrix_rank(basis[:, kept]) == len(kept)
         if not supported:
-            optional = [index for index in kept if index not in essential]
-            if not optional and CYCLE_TERMS.index("input_change") in essential:
-                essential.remove(CYCLE_TERMS.index("input_change"))
-                optional = [CYCLE_TERMS.index("input_change")]
-            if not optional:
+            shed = [CYCLE_TERMS.index(term) for term in SHED_ORDER if CYCLE_TERMS.index(term) in kept]
+            if not shed:
                 raise ModelParamsError(f"the cycle fit's {start.size} of {measured} cycles within the swing "
                                        f"do not tell its {len(kept)} kept terms apart")
-            kept.remove(optional[-1])
+            kept.remove(shed[0])
             continue
         columns = basis[:, kept]
         coefficients, *_ = np.linalg.lstsq(columns, error, rcond=None)
