@@ -157,18 +157,18 @@ The search lets 16 words pass while the modulator and the filters settle, then a
 Performance
 -----------
 
-The table gives every row of the specification and of the project's own design rules at each corner, from the CI run of commit 100ca7b on 23 December 2026. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C), ss_cold (1.62 V, -40 C), fs_hot (fast NMOS and slow PMOS, 1.62 V, 105 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at ff_cold. The source column says what was simulated. "Model" rows come from the real-number model, whose parameters the same bench took from block benches of the drawn and extracted first integrator and of the schematic cells at that corner. Rows of the modulator bench are 200-cycle transistor runs at +0.5 FS DC (and -0.5 FS at tt), and a cell gives the worst over the conditions or samples at that corner. The logic and flow rows are at no analog corner. sndr_typical is a stretch row that gates nothing, and it is missed.
+The table gives every row of the specification and of the project's own design rules at each corner, from the CI run of commit b9881ca on 23 December 2026. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C), ss_cold (1.62 V, -40 C), fs_hot (fast NMOS and slow PMOS, 1.62 V, 105 C) and ff_cold (1.98 V, -40 C), with resistors and capacitors high at the slow corners and low at ff_cold. The source column says what was simulated. "Model" rows come from the real-number model, whose parameters the same bench took from block benches of the drawn and extracted first integrator and of the schematic cells at that corner. Rows of the modulator bench are 200-cycle transistor runs at +0.5 FS DC (and -0.5 FS at tt), and a cell gives the worst over the conditions or samples at that corner. The logic and flow rows are at no analog corner. sndr_typical is a stretch row that gates nothing, and it is missed.
 
 .. include:: datasheet_table.rst
 
 The main figures, in words: the calibrated SNDR at -6 dBFS is 74.98 to 77.04 dB over the corners (model), 74.62 dB with the first OTA forced to 36 dB at ss_hot, and 74.64 to 75.76 dB in 40 mismatch samples at ss_hot. Calibration ends at cycle 61,602 and costs at most 0.016 dB against the best code on the noisy record; on the noiseless record the code picked at tt loses 1.37 dB, which the project's row does not allow (signoff/pending). The modulator, clock generator and bias draw 1.95 mW at tt (transistors).
 
-Noise is an estimate from .noise, because ngspice has no periodic noise analysis. For the first integrator, .noise of the voltage across each sampling capacitor in the transfer phase gives the charge that phase 2 leaves on it, with OTA1 and the phase-2 switches each counted once, and 2kT/Cs adds the sampling of phase 1; OTA1's in-band part, mostly 1/f, is taken whole. This thermal term is 77.71 to 79.66 dB over the corners (78.46 dB at tt), and it sets the SNDR, while HD3 lies under -98 dBc. OTAs 2 and 3 add their own .noise, referred through their stages and weighted by the noise shaping that follows them.
+Noise is an estimate from .noise, because ngspice has no periodic noise analysis. For the first integrator, .noise of the voltage across each sampling capacitor in the transfer phase gives the charge that phase 2 leaves on it, with OTA1 and the phase-2 switches each counted once, and 2kT/Cs adds the sampling of phase 1; OTA1's in-band part, mostly 1/f, is taken whole. This thermal term is 77.71 to 79.66 dB over the corners (78.46 dB at tt; model bench with the extracted first integrator, same run), and it sets the SNDR, while HD3 lies under -98 dBc. OTAs 2 and 3 add their own .noise, referred through their stages and weighted by the noise shaping that follows them.
 
 Plots
 -----
 
-The three model plots were drawn by ``tools/datasheet_plots.py``, which ``make datasheet-plots`` runs, from the parameters of the model bench at tt in the CI run of commit 100ca7b, and the layout pictures by ``make layout-png`` (``layout/render.py``).
+The three model plots were drawn by ``tools/datasheet_plots.py``, which ``make datasheet-plots`` runs, from the parameters of the model bench at tt in the CI run of commit b9881ca, and the layout pictures by ``make layout-png`` (``layout/render.py``).
 
 .. figure:: img/spectrum_tt.png
 

@@ -272,7 +272,7 @@ The leak and gain fit of the modulator bench, run over cycles 100 to 200 with a 
 
 CI time
 -------
-The CI run of commit 86d3035 took 33.5 minutes on 8 cores and 194 core-minutes. signoff starts the benches in the order of the rows that name them, so the logic's place and route, whose rows come after the model's, the mismatch samples' and the transistor benches', started 11 minutes into the modulator's sign-off and ended 5.6 minutes after every other bench, on four threads. Its global placement took 3.2 minutes among the other benches, almost all of it in routability-driven passes that the 40 % utilisation does not need: without them it took 30 s, and the routed logic kept no violation, 3.69 ns of setup and 0.208 ns of hold slack (tools/flow.py run outside CI). The flow now places without those passes and takes every core, which the router uses once the benches are done, and .ci/run runs the first integrator's sign-off beside the modulator's. The CI run of commit 100ca7b, on an otherwise idle machine, then took 31.5 minutes and 201 core-minutes: the first integrator's sign-off beside the modulator's slowed the first benches, so the flow started 78 s later, at 12.6 minutes, and its global placement among eight other runs still took 2.6 minutes; it ended 3.0 minutes after every other bench, and the spec check took 1,577 s against 1,588 s before. The modulator's sign-off holds about 185 core-minutes of work, 23 minutes on 8 cores at best, and the serial test and fault phases add about 5.5 minutes, so the limit needs less work, not only another order: the model and modulator benches of one corner run the same block fixtures, and the mismatch samples' comparator fixture takes 26 of their 91 s. The row stays open.
+The CI run of commit 86d3035 took 33.5 minutes on 8 cores and 194 core-minutes. signoff starts the benches in the order of the rows that name them, so the logic's place and route, whose rows come after the model's, the mismatch samples' and the transistor benches', started 11 minutes into the modulator's sign-off and ended 5.6 minutes after every other bench, on four threads. Its global placement took 3.2 minutes among the other benches, almost all of it in routability-driven passes that the 40 % utilisation does not need: without them it took 30 s, and the routed logic kept no violation, 3.69 ns of setup and 0.208 ns of hold slack (tools/flow.py run outside CI). The flow now places without those passes and takes every core, which the router uses once the benches are done, and .ci/run runs the first integrator's sign-off beside the modulator's. The CI run of commit 100ca7b, on an otherwise idle machine, then took 31.5 minutes and 201 core-minutes: the first integrator's sign-off beside the modulator's slowed the first benches, so the flow started 78 s later, at 12.6 minutes, and its global placement among eight other runs still took 2.6 minutes; it ended 3.0 minutes after every other bench, and the spec check took 1,577 s against 1,588 s before. The modulator's sign-off holds about 185 core-minutes of work, 23 minutes on 8 cores at best, and the serial test and fault phases add about 5.5 minutes, so the limit needs less work, not only another order: the model and modulator benches of one corner run the same block fixtures, and the mismatch samples' comparator fixture takes 26 of their 91 s. Two later CI runs with the same benches took 31.2 minutes and 201.4 core-minutes (commit d879faf) and 29.5 minutes and 187.7 core-minutes (commit b9881ca), a spread of about 2 minutes from run to run, so the limit is met only without margin, and the row stays open.
 
 Sine check at tt
 ----------------

@@ -16,7 +16,7 @@ scree-cascade is a fourth-order 2-2 cascade switched-capacitor sigma-delta modul
 
 ## Results
 
-The figures below come from the CI run of commit 100ca7b on a clean clone on 23 December 2026 (ngspice 45, the kit's combined models, one thread a run), which ended SIGNOFF OPEN for both configurations: every row that failed is on the pending list. That run took 31.5 minutes on 8 cores and 201 core-minutes, just over the 30 minutes and 200 core-minutes that CI is held to, which stays open in `signoff/pending`. ota1 and int1_sc, the drawn first integrator, were simulated from their capacitance-only extraction, OTA1 with its parallel fingers merged, and every other cell from its hand-written SPICE with junction areas and estimated wire loads. "Model" means the real-number model of `model/`, with its parameters from block benches that the same bench ran at the same corner. The datasheet gives every row at every corner from the same run.
+The figures below come from the CI run of commit b9881ca on a clean clone on 23 December 2026 (ngspice 45, the kit's combined models, one thread a run), which ended SIGNOFF OPEN for both configurations: every row that failed is on the pending list. That run took 29.5 minutes on 8 cores and 187.7 core-minutes, inside the 30 minutes and 200 core-minutes that CI is held to, but the two runs before it with the same benches took 31.2 and 31.5 minutes, so the limit has no margin and stays open in `signoff/pending`. ota1 and int1_sc, the drawn first integrator, were simulated from their capacitance-only extraction, OTA1 with its parallel fingers merged, and every other cell from its hand-written SPICE with junction areas and estimated wire loads. "Model" means the real-number model of `model/`, with its parameters from block benches that the same bench ran at the same corner. The datasheet gives every row at every corner from the same run.
 
 | Figure | Limit | Value | Corner | Source, run |
 |---|---|---|---|---|
